@@ -1,0 +1,63 @@
+import argparse
+import shutil
+import sys
+from pathlib import Path
+
+from bulvgen import cells, gds, lef, template
+from bulvgen.errors import InputError
+
+TOOLS = ("ngspice", "magic", "netgen", "signoff")
+
+
+def check_tools(names, which=shutil.which):
+    missing = [name for name in names if which(name) is None]
+    if missing:
+        raise InputError(f"required tool not found on PATH: {', '.join(missing)}")
+
+
+def check_taps(tech, tap, drawn):
+    """Tap pitch from the kit's latch-up rules, checked against every cell about to be written."""
+    distance = template.latchup_distance(tech)
+    pitch = template.tap_pitch(distance, tap.width)
+    for cell in drawn:
+        template.check_tap_pitch(pitch, distance, tap.width, cell.width, cell.diffusion_spans())
+    return pitch
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m bulvgen")
+    parser.add_argument("step", choices=("gds", "lef", "tools", "tap-pitch"))
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    parser.add_argument("--out", default="build", help="build folder")
+    parser.add_argument("--kit", default=None, help="process kit under PDK_ROOT (default: $PDK or sky130A)")
+    args = parser.parse_args(argv)
+    try:
+        if args.step == "tools":
+            check_tools(TOOLS)
+            print("tools found: " + ", ".join(TOOLS))
+            return 0
+
+        names = args.cells or list(cells.CELLS)
+        drawn = [cells.build(name) for name in names]
+        pitch = check_taps(template.tech_file(kit=args.kit), cells.build("bu_tap"), drawn)
+        if args.step == "tap-pitch":
+            print(f"{pitch / 1000:.2f}")
+            return 0
+
+        out = Path(args.out)
+        for cell in drawn:
+            if args.step == "gds":
+                print(gds.write(cell, out / "gds"))
+            else:
+                text = lef.library(cell, tap=cell.name == "bu_tap")
+                print(lef.write_text(out / "lef" / f"{cell.name}.lef", text))
+        if args.step == "lef":
+            print(lef.write_text(out / "lef" / "unitbu.lef", lef.sites()))
+    except InputError as error:
+        print(f"bulvgen: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

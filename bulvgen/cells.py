@@ -1,0 +1,128 @@
+from bulvgen import primitives
+from bulvgen.errors import InputError
+from bulvgen.geometry import Drawing, Rect
+from bulvgen.template import (
+    EDGE_MARGIN, HEIGHT, IMPLANT_EDGE, LOW_NFET, LOW_PFET, LVTN_TOP, NPC_BOTTOM, NPC_TOP, NWELL_BOTTOM, NWELL_TOP,
+    RAIL_LI_WIDTH, RAIL_WIDTH, RULES, SITE_WIDTH, site_centre,
+)
+
+
+def frame(name, sites, logic=True):
+    """Boundary, rails, and for logic cells the wells, implants and bands that every row cell shares."""
+    width = sites * SITE_WIDTH
+    cell = Drawing(name, width, HEIGHT)
+    cell.add("boundary", Rect(0, 0, width, HEIGHT))
+    cell.add("standardc", Rect(0, 0, width, HEIGHT))
+    cell.add("nwell", Rect(-EDGE_MARGIN, NWELL_BOTTOM, width + EDGE_MARGIN, NWELL_TOP))
+
+    for net, y in (("VSS", 0), ("VDDL", HEIGHT)):
+        rail = cell.add("met1", Rect(0, y - RAIL_WIDTH // 2, width, y + RAIL_WIDTH // 2))
+        cell.add("li1", Rect(0, y - RAIL_LI_WIDTH // 2, width, y + RAIL_LI_WIDTH // 2))
+        for k in range(sites):
+            cell.extend(primitives.mcon(site_centre(k), y))
+        cell.pin(net, "met1", rail, use="GROUND" if net == "VSS" else "POWER", direction="INOUT")
+        cell.label("met1.label", net, site_centre(0), y)
+
+    if logic:
+        cell.add("nsdm", Rect(0, -EDGE_MARGIN, width, IMPLANT_EDGE))
+        cell.add("psdm", Rect(0, IMPLANT_EDGE, width, HEIGHT + EDGE_MARGIN))
+    return cell
+
+
+def body_pins(cell):
+    """VPB on the nwell and VNB on the substrate, as the kit's tapless cells carry them."""
+    well = Rect(-EDGE_MARGIN, NWELL_BOTTOM, cell.width + EDGE_MARGIN, NWELL_TOP)
+    cell.pin("VPB", "nwell", well, use="POWER", direction="INOUT")
+    cell.label("nwell.label", "VPB", site_centre(0), HEIGHT)
+    mark = Rect(site_centre(0) - 85, -85, site_centre(0) + 85, 85)
+    cell.add("pwell.pin", mark)
+    cell.pin("VNB", "pwell", mark, use="GROUND", direction="INOUT")
+    cell.label("pwell.label", "VNB", site_centre(0), 0)
+
+
+def signal_pin(cell, name, rect, direction):
+    centre = rect.centre[0]
+    if (centre - SITE_WIDTH // 2) % SITE_WIDTH:
+        raise InputError(f"{cell.name}: pin {name} at x = {centre} nm is not on a site centre")
+    cell.add("li1.pin", rect)
+    cell.pin(name, "li1", rect, direction=direction)
+    cell.label("li1.label", name, centre, rect.centre[1])
+
+
+def bu_inv_1():
+    devices = [
+        ("MN", LOW_NFET, 420, 150, 1, ["VSS", "Y"]),
+        ("MP", LOW_PFET, 630, 150, 2, ["VDDL", "Y", "VDDL"]),
+    ]
+    cell = frame("bu_inv_1", 3)
+    cell.add("lvtn", Rect(0, -EDGE_MARGIN, cell.width, LVTN_TOP))
+    cell.add("npc", Rect(0, NPC_BOTTOM, cell.width, NPC_TOP))
+    first = primitives.LICON // 2 + RULES["licon.5a"] + RULES["difftap.3"] // 2
+
+    fets = {}
+    for name, kind, w, l, fingers, nets in devices:
+        fets[name] = primitives.fet(kind, w, l, fingers, first, nets)
+        cell.extend(fets[name].shapes)
+    n, p = fets["MN"], fets["MP"]
+
+    # input: both pfet gates and the nfet gate meet a poly bar to the contact under pin A
+    pin_x = site_centre(2)
+    contact_y = (NPC_BOTTOM + NPC_TOP) // 2
+    licon, shapes = primitives.poly_contact(pin_x - 15, contact_y)
+    cell.extend(shapes)
+    cell.add("poly", Rect(n.gates[0].x0, n.gates[0].y1, n.gates[0].x1, p.gates[0].y0))
+    pad = next(rect for layer, rect in shapes if layer == "poly")
+    cell.add("poly", Rect(p.gates[0].x0, pad.y0, pad.x1, pad.y1))
+    cell.add("poly", Rect(p.gates[1].x0, pad.y0, p.gates[1].x1, p.gates[1].y0))
+    pin_a = Rect(pin_x - 100, primitives.INNER_LI_BOTTOM, pin_x + 100, licon.y1 + RULES["li.5"])
+    cell.add("li1", pin_a)
+    signal_pin(cell, "A", pin_a, "INPUT")
+
+    # output: the drain columns joined on li1
+    drain_n, drain_p = n.columns[1], p.columns[1]
+    pin_y = Rect(drain_n.li.x0, drain_n.li.y0, drain_n.li.x1, drain_p.li.y1)
+    cell.add("li1", pin_y)
+    signal_pin(cell, "Y", pin_y, "OUTPUT")
+
+    body_pins(cell)
+    cell.devices = devices
+    return cell
+
+
+def bu_tap():
+    cell = frame("bu_tap", 2, logic=False)
+
+    # tap implants stay one implant spacing clear of the logic cells' common implant edge
+    spacing = RULES["nsd.1"]
+    cell.add("nsdm", Rect(0, -EDGE_MARGIN, cell.width, EDGE_MARGIN))
+    cell.add("psdm", Rect(0, EDGE_MARGIN, cell.width, IMPLANT_EDGE - spacing))
+    cell.add("nsdm", Rect(0, IMPLANT_EDGE + spacing, cell.width, HEIGHT - EDGE_MARGIN))
+    cell.add("psdm", Rect(0, HEIGHT - EDGE_MARGIN, cell.width, HEIGHT + EDGE_MARGIN))
+
+    # substrate tap below the nwell, well tap inside it, each joined to its rail on li1
+    side = RULES["difftap.3"] // 2 + 10
+    enclosure = RULES["nsd.5a"]
+    substrate = Rect(side, EDGE_MARGIN + enclosure, cell.width - side,
+                     min(IMPLANT_EDGE - spacing, NWELL_BOTTOM - RULES["difftap.11"] + enclosure) - enclosure)
+    licons, shapes = primitives.tap("p", substrate)
+    cell.extend(shapes)
+    for licon in licons:
+        cell.add("li1", Rect(licon.x0, 0, licon.x1, licon.y1 + RULES["li.5"]))
+
+    well = Rect(side, max(IMPLANT_EDGE + spacing + enclosure, NWELL_BOTTOM + RULES["difftap.10"]), cell.width - side,
+                HEIGHT - EDGE_MARGIN - enclosure)
+    licons, shapes = primitives.tap("n", well)
+    cell.extend(shapes)
+    for licon in licons:
+        cell.add("li1", Rect(licon.x0, licon.y0 - RULES["li.5"], licon.x1, HEIGHT))
+    cell.devices = []
+    return cell
+
+
+CELLS = {"bu_inv_1": bu_inv_1, "bu_tap": bu_tap}
+
+
+def build(name):
+    if name not in CELLS:
+        raise InputError(f"unknown cell {name!r}; the library has {', '.join(sorted(CELLS))}")
+    return CELLS[name]()
