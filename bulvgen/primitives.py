@@ -15,7 +15,8 @@ INNER_LI_TOP = HEIGHT - INNER_LI_BOTTOM
 
 
 def contact_pitch(length):
-    return LICON // 2 + RULES["licon.11"] + length // 2
+    """Distance between the contact columns on either side of one gate."""
+    return 2 * (LICON // 2 + RULES["licon.11"]) + length
 
 
 def licon_stack(x, y0, y1, pitch=LICON + RULES["licon.2"]):
@@ -83,15 +84,15 @@ def fet(kind, w, l, fingers, x, nets, rails=("VSS", "VDDL", "VDDH")):
     else:
         y0, y1 = P_ROW_TOP - w, P_ROW_TOP
     pitch = contact_pitch(l)
-    xs = [x + 2 * k * pitch for k in range(fingers + 1)]
+    xs = [x + k * pitch for k in range(fingers + 1)]
     edge = LICON // 2 + RULES["licon.5a"]
     diff = Rect(xs[0] - edge, y0, xs[-1] + edge, y1)
     shapes = [("diff", diff)]
 
     gates = []
     for k in range(fingers):
-        gate_x = xs[k] + pitch
-        gate = Rect(gate_x - l // 2, y0 - RULES["poly.8"], gate_x + l - l // 2, y1 + RULES["poly.8"])
+        gate_x0 = xs[k] + LICON - LICON // 2 + RULES["licon.11"]
+        gate = Rect(gate_x0, y0 - RULES["poly.8"], gate_x0 + l, y1 + RULES["poly.8"])
         gates.append(gate)
         shapes.append(("poly", gate))
 

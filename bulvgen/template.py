@@ -133,6 +133,9 @@ SHIFTER_WELL_TOP = SHIFTER_HEIGHT - NWELL_BOTTOM
 def shifter_wells(width, vddl_piece):
     """VDDL well piece and VDDH well of a two-row cell width nm wide, the piece reaching vddl_piece nm in from the left edge."""
     spacing = RULES["nwell.2a"]
+    if vddl_piece + EDGE_MARGIN < RULES["nwell.1"]:
+        raise InputError(f"a VDDL well piece reaching {vddl_piece} nm into the shifter is under the nwell width "
+                         "where it stands alone between two shifters")
     vddl = (-EDGE_MARGIN, SHIFTER_WELL_BOTTOM, vddl_piece, SHIFTER_WELL_TOP)
     vddh = (vddl_piece + spacing, SHIFTER_WELL_BOTTOM, width - EDGE_MARGIN - spacing, SHIFTER_WELL_TOP)
     if vddh[2] - vddh[0] < RULES["nwell.1"]:
@@ -203,10 +206,11 @@ def worst_tap_distance(pitch, tap_width, cell_width, spans):
     left_contact = tap_width // 2
     right_contact = pitch + tap_width // 2
     worst = 0
+    middle = (left_contact + right_contact) // 2
     for offset in range(tap_width, pitch - cell_width + 1, SITE_WIDTH):
         for x0, x1 in spans:
-            for x in (offset + x0, offset + x1):
-                worst = max(worst, min(x - left_contact, right_contact - x))
+            x = min(max(middle, offset + x0), offset + x1)
+            worst = max(worst, min(x - left_contact, right_contact - x))
     return worst
 
 

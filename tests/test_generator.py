@@ -1,0 +1,131 @@
+import gdstk
+import pytest
+
+from bulvgen import cells, template
+from bulvgen.__main__ import TOOLS, check_tools, main
+from bulvgen.errors import InputError
+from bulvgen.template import SITE_WIDTH
+
+CELL_NAMES = ["bu_inv_1", "bu_tap"]
+
+
+def nm(text):
+    return round(float(text) * 1000)
+
+
+def parse_macro(text):
+    macro = {"pins": {}, "obs": {}}
+    pin = None
+    target = None
+    layer = None
+    for line in text.splitlines():
+        words = line.replace(";", " ").split()
+        if not words or words[0].startswith("#"):
+            continue
+        key = words[0]
+        if key == "PIN":
+            pin = macro["pins"][words[1]] = {"shape": None, "layers": {}}
+            target = pin["layers"]
+        elif key == "OBS":
+            pin = None
+            target = macro["obs"]
+        elif key in ("USE", "DIRECTION", "SHAPE") and pin is not None:
+            pin[key.lower()] = words[1]
+        elif key in ("SIZE", "SITE") and pin is None and target is None:
+            macro[key.lower()] = " ".join(words[1:])
+        elif key == "LAYER":
+            layer = words[1]
+        elif key == "RECT":
+            target.setdefault(layer, []).append(tuple(nm(value) for value in words[1:5]))
+    return macro
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("build")
+    assert main(["lef", "--out", str(out)]) == 0
+    assert main(["gds", "--out", str(out)]) == 0
+    return out
+
+
+@pytest.fixture(scope="module")
+def inverter_lef(built):
+    return parse_macro((built / "lef" / "bu_inv_1.lef").read_text())
+
+
+@pytest.mark.parametrize("name", CELL_NAMES)
+def test_gds_readable(built, name):
+    library = gdstk.read_gds(str(built / "gds" / f"{name}.gds"))
+    assert [cell.name for cell in library.top_level()] == [name]
+
+
+@pytest.mark.parametrize("name", CELL_NAMES + ["unitbu"])
+def test_lef_names_generator(built, name):
+    first = (built / "lef" / f"{name}.lef").read_text().splitlines()[0]
+    assert first.startswith("#")
+    assert "bulvgen" in first
+
+
+def test_unknown_cell(tmp_path, capsys):
+    assert main(["gds", "bu_nand9", "--out", str(tmp_path)]) == 2
+    assert "bu_nand9" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_unknown_kit(tmp_path, capsys):
+    assert main(["lef", "--kit", "nokit", "--out", str(tmp_path)]) == 2
+    assert "nokit" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_missing_tech_file(tmp_path, monkeypatch, capsys):
+    empty = tmp_path / "pdk"
+    empty.mkdir()
+    out = tmp_path / "out"
+    monkeypatch.setenv("PDK_ROOT", str(empty))
+
+    assert main(["gds", "--out", str(out)]) == 2
+    assert str(template.tech_file()) in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_missing_ngspice():
+    def which(name):
+        return None if name == "ngspice" else f"/usr/bin/{name}"
+
+    check_tools([name for name in TOOLS if name != "ngspice"], which=which)
+    with pytest.raises(InputError, match="ngspice"):
+        check_tools(TOOLS, which=which)
+
+
+@pytest.mark.parametrize("name", ["A", "Y"])
+def test_signal_pins_on_site_centres(inverter_lef, name):
+    pin = inverter_lef["pins"][name]
+    assert list(pin["layers"]) == ["li1"]
+    for x0, y0, x1, y1 in pin["layers"]["li1"]:
+        assert (x0 + x1) % 2 == 0
+        assert ((x0 + x1) // 2 - SITE_WIDTH // 2) % SITE_WIDTH == 0
+
+
+@pytest.mark.parametrize("name", ["VDDL", "VSS"])
+def test_rail_pins_abut(inverter_lef, name):
+    pin = inverter_lef["pins"][name]
+    assert list(pin["layers"]) == ["met1"]
+    assert pin["shape"] == "ABUTMENT"
+
+
+def test_inverter_size_and_site(inverter_lef):
+    assert inverter_lef["size"] == "1.380 BY 2.380"
+    assert inverter_lef["site"] == "unitbu"
+
+
+@pytest.mark.parametrize("name", CELL_NAMES)
+@pytest.mark.parametrize("layer", ["li1", "met1"])
+def test_metal_covered_by_lef(built, name, layer):
+    macro = parse_macro((built / "lef" / f"{name}.lef").read_text())
+    covers = list(macro["obs"].get(layer, []))
+    for pin in macro["pins"].values():
+        covers += pin["layers"].get(layer, [])
+
+    for rect in cells.build(name).on(layer):
+        assert any(x0 <= rect.x0 and y0 <= rect.y0 and rect.x1 <= x1 and rect.y1 <= y1 for x0, y0, x1, y1 in covers), rect
