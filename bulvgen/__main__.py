@@ -6,7 +6,7 @@ from pathlib import Path
 from bulvgen import cells, gds, lef, template
 from bulvgen.errors import InputError
 
-TOOLS = ("ngspice", "magic", "netgen", "signoff")
+TOOLS = ("ngspice", "magic", "netgen", "klayout", "signoff")
 
 
 def check_tools(names, which=shutil.which):

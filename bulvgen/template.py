@@ -125,7 +125,6 @@ DRIVES = (1, 2, 4)
 
 # shifter well plan: in a two-row cell the middle band holds the shifter's own VDDL well piece at
 # its left edge and the VDDH well, which keeps the nwell spacing from every VDDL well beside it
-SHIFTER_VDDH_TRACK_Y = HEIGHT
 SHIFTER_WELL_BOTTOM = NWELL_BOTTOM
 SHIFTER_WELL_TOP = SHIFTER_HEIGHT - NWELL_BOTTOM
 

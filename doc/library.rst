@@ -1,0 +1,329 @@
+=========================
+bulvgen library reference
+=========================
+
+bulvgen is a SKY130 standard-cell library for near-threshold logic. Its cells run from a low supply VDDL and sit beside a domain on a high supply VDDH, which only the level shifters use. Every cell is drawn by a Python generator from the project's own device primitives on one fixed row template, and its schematic is written by hand apart from the layout, so that LVS compares two independent descriptions.
+
+.. list-table:: Supplies
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - net
+     - nominal
+     - use
+   * - VDDL
+     - 0.5 V
+     - logic supply, on the top rail of every row cell
+   * - VSS
+     - 0 V
+     - ground, on the bottom rail of every row cell
+   * - VDDH
+     - 1.8 V
+     - high domain, reached only by the level shifters
+   * - VPB
+     - VDDL
+     - body of the p devices, the nwell, tied through bu_tap
+   * - VNB
+     - VSS
+     - body of the n devices, the substrate, tied through bu_tap
+
+The logic cells carry no taps. A block built from the library places bu_tap at the pitch that the section Taps and latch-up derives.
+
+Template
+========
+
+All geometry is held as whole nanometres on the kit's grid. Every row value below comes from the template module ``bulvgen/template.py``, which every generator reads, and heights are measured from the cell's bottom edge.
+
+.. list-table:: Row template as drawn
+   :header-rows: 1
+   :widths: 28 72
+
+   * - item
+     - value
+   * - grid
+     - 5 nm
+   * - row height
+     - 2.38 um, seven met1 tracks at a pitch of 0.34 um
+   * - site ``unitbu``
+     - 0.46 um by the row height, CLASS CORE, SYMMETRY Y
+   * - site ``unitbu2``
+     - one site wide and two rows (4.76 um) tall, for the level shifters
+   * - rails
+     - met1, 0.48 um wide, centred on the bottom edge (VSS) and the top edge (VDDL), each over an li1 strip 0.17 um wide and joined to it by an mcon at every site centre
+   * - edge margin
+     - 0.19 um, by which the nwell reaches past the top edge and both sides, nsdm past the bottom edge and psdm past the top edge
+   * - nwell lower edge
+     - 1.10 um, the same in every cell, so that the wells of abutted and flipped rows merge
+   * - implant edge
+     - 1.10 um, where nsdm (below) meets psdm (above) across the whole cell
+   * - lvtn
+     - from the bottom margin to the implant edge, across the whole cell, in cells with lvt devices
+   * - n diffusion row
+     - bottom edge at 0.235 um, fingers up to 0.42 um wide
+   * - p diffusion row
+     - top edge at 2.145 um, fingers up to 0.63 um wide
+   * - npc band
+     - 0.745 um to 1.425 um, across the channel, holding every poly contact
+   * - signal pins
+     - li1, centred on a site centre, the first half a site in from the cell's left edge
+   * - low-side devices
+     - ``sky130_fd_pr__nfet_01v8_lvt`` and ``sky130_fd_pr__pfet_01v8``
+   * - high-side devices
+     - ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8_hvt``
+   * - drive strengths
+     - 1, 2 and 4, made by folding each device into that many fingers on the same rows
+   * - cell marker
+     - ``areaid.standardc`` over the boundary of every row cell
+   * - shifter well band
+     - from the nwell lower edge above the bottom to the same distance below the top of the two-row cell
+   * - shifter wells
+     - a VDDL well piece at the left edge, then the VDDH well, kept the kit's nwell spacing (nwell.2a, 1.27 um) from every VDDL well of the cell and of its neighbours
+
+Every kit rule that the template uses is held once in its rule table under the kit's rule name, such as licon.7 or nsd.1. A finger wider than its row, a size off the grid or below the model's least size, and a pin off a site centre are refused when the cell is built.
+
+Cells
+=====
+
+.. list-table:: Cells built
+   :header-rows: 1
+   :widths: 12 22 22 10 34
+
+   * - cell
+     - function
+     - ports
+     - width in sites
+     - devices
+   * - bu_inv_1
+     - Y = !A
+     - A, Y, VDDL, VSS, VPB, VNB
+     - 3
+     - MN, ``nfet_01v8_lvt``, one finger as wide as the n row allows. MP, ``pfet_01v8``, two fingers as wide as the p row allows.
+   * - bu_tap
+     - ties the nwell to VDDL and the substrate to VSS
+     - VDDL, VSS
+     - 2
+     - none, one substrate tap and one well tap
+
+Both devices of bu_inv_1 have a length of 0.15 um. The pull-up is three times the width of the pull-down, because the plan's device table (the plan's section Device headroom at 0.5 V) gives the pfet_01v8 about a third of the lvt nfet's current per micron at tt.
+
+bu_tap needs two sites. Both of its tap implants must keep the implant spacing of nsd.1 (0.38 um) from the implant edge that the logic cells share, and each tap must reach the kit's least tap area (psd.10b) while its licon keeps the end enclosure of licon.7 (0.12 um). A tap one site wide cannot meet all three, so each tap runs along the cell's width and carries its contacts in that direction. Its LEF class is CORE WELLTAP.
+
+.. list-table:: Pins
+   :header-rows: 1
+   :widths: 12 18 22 48
+
+   * - pin
+     - direction
+     - layer
+     - meaning
+   * - A
+     - input
+     - li1
+     - logic input, on a site centre
+   * - Y
+     - output
+     - li1
+     - logic output, on a site centre
+   * - VDDL
+     - inout, power
+     - met1
+     - top rail
+   * - VSS
+     - inout, ground
+     - met1
+     - bottom rail
+   * - VPB
+     - inout, power
+     - nwell
+     - body of the p devices, tied to VDDL by bu_tap
+   * - VNB
+     - inout, ground
+     - pwell pin marker
+     - body of the n devices, tied to VSS by bu_tap
+
+The LEF marks every li1 and met1 shape that is not part of a pin as an obstruction.
+
+Build flow
+==========
+
+.. list-table:: Build steps
+   :header-rows: 1
+   :widths: 10 30 28 32
+
+   * - step
+     - command
+     - reads
+     - writes
+   * - tools
+     - ``python -m bulvgen tools``
+     - the PATH
+     - nothing, and stops if ngspice, Magic, Netgen, KLayout or ``signoff`` is missing
+   * - gds
+     - ``python -m bulvgen gds CELL ...``
+     - cell descriptions, template, Magic tech file
+     - build/gds/CELL.gds
+   * - lef
+     - ``python -m bulvgen lef CELL ...``
+     - cell descriptions, template, Magic tech file
+     - build/lef/CELL.lef and build/lef/unitbu.lef with both sites
+   * - extract
+     - ``signoff extract signoff/bulvgen.toml``
+     - build/gds, cells/CELL.spice
+     - build/extracted/CELL.spice
+   * - views
+     - ``make views``
+     - build/lef
+     - lef/, committed
+   * - check
+     - ``make check``
+     - all of the above
+     - test results, then build/signoff/bulvgen/report.json
+
+``make`` runs tools, gds, lef and extract for the cells that the sign-off configuration lists. ``make check`` runs the same steps, then the tests and then sign-off. The views step is run by hand, never by CI, and every committed view carries a first line that names its generator.
+
+The gds and lef steps build every requested cell and check the tap pitch against each before any file is written. An unknown cell, a missing ``PDK_ROOT``, a tech file without readable latch-up rules or a drawing error ends the step with exit status 2 and a message that names the cause. Each file is written beside its target and then renamed, so a failed step leaves no partial file.
+
+Taps and latch-up
+=================
+
+The tap pitch is derived from the kit, not typed in. The Magic tech file of the kit states the latch-up rules LU.2 (n diffusion to a p tap) and LU.3 (p diffusion to an n tap) as a distance of 15.0 um, measured from the centre of a tap's licon. The generator reads both distances and keeps the smaller. The pitch between the left edges of two taps is the largest whole number of sites that is not over twice that distance, so a point midway between two taps is still within reach of both.
+
+``python -m bulvgen tap-pitch`` prints the pitch, which is 29.90 um (65 sites) with the kit in use. Before any cell is written, the generator places it at every site between two taps at that pitch and finds the largest horizontal distance from any point of its diffusion to the nearer tap's contact centre. The step stops if that distance exceeds the latch-up distance or if the cell does not fit between the taps. The horizontal distance decides, because the tech file grows the reach as a square and the vertical offset within a row, less than one row height, is far below the latch-up distance.
+
+Sign-off
+========
+
+``signoff run signoff/bulvgen.toml`` is the sign-off of record and runs whole in CI. The configuration is of kind cells on the kit sky130 and includes the specification's part, ``signoff/bulvgen.limits.toml``, which is locked. The specification defines two corners, both at the nominal supplies.
+
+.. list-table:: Corners
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - corner
+     - process
+     - temperature
+   * - tt
+     - tt
+     - 25 °C
+   * - ss
+     - ss
+     - −40 °C, the slowest point, because subthreshold current falls with temperature
+
+.. list-table:: Sign-off configuration
+   :header-rows: 1
+   :widths: 25 75
+
+   * - setting
+     - value
+   * - cells
+     - bu_inv_1 and bu_tap, with their port order
+   * - layout
+     - build/gds/CELL.gds
+   * - schematic
+     - cells/CELL.spice
+   * - LEF
+     - lef/CELL.lef and lef/unitbu.lef
+   * - tap
+     - bu_tap
+   * - bias
+     - VDDL and VPB on the corner's supply, VNB at 0, VDDH on the corner's high supply
+   * - simulator options
+     - ``gmin=1e-15``, so that leakage at ss is not masked by the simulator's conductance floor
+   * - rebuilt
+     - lef/*.lef against build/lef/*.lef
+   * - faults
+     - stale_lef, built by ``tests/faults/stale_lef.sh``, which shortens pin A in the committed bu_inv_1 LEF of a copy and must fail the rebuilt check
+
+The run of ``signoff run signoff/bulvgen.toml`` on this machine ended SIGNOFF OPEN in about 8 s of wall time. Its results are listed below.
+
+.. list-table:: Results of the sign-off run
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - check
+     - result
+     - remark
+   * - lock
+     - pass
+     -
+   * - drc
+     - pass
+     -
+   * - abutment
+     - pass
+     -
+   * - lvs
+     - pass
+     - figures bu_inv_1.area_um2 = 3.2844 and bu_tap.area_um2 = 2.1896
+   * - pex
+     - pass
+     -
+   * - lef
+     - pass
+     -
+   * - original
+     - pass
+     -
+   * - rebuilt
+     - pass
+     -
+   * - faults
+     - pass
+     - stale_lef was caught by the rebuilt check
+   * - routed
+     - open
+     - no routed block yet
+   * - logic
+     - open
+     - no Liberty or Verilog yet
+   * - liberty
+     - open
+     - no characteriser yet
+   * - arcs
+     - open
+     - no Liberty yet
+   * - spec
+     - open
+     - the benches of the specification's rows are not built yet
+
+Every open check is listed in ``signoff/pending``, a row for each key. Rows that begin with ``bulvgen:`` name items of the sign-off run. Rows that begin with ``library:`` are the project's own and name each cell, view, bench, fault and review case that is not built yet. A row under which nothing fails any longer must be removed. LVS does not judge a tap's ties to the wells inside the tap cell itself. The routed check compares the body of each transistor in the block, so bu_tap's ties are judged only once the routed block exists.
+
+Parts not built yet
+===================
+
+.. list-table:: Parts not built yet
+   :header-rows: 1
+   :widths: 15 55 30
+
+   * - kind
+     - parts
+     - waits for
+   * - cells
+     - bu_dec2to4_1 and bu_dec2to4i_1, the 14T decoders
+     - the channel router
+   * - cells
+     - bu_isolo_1, bu_isolo_2, bu_isohi_1, bu_isohi_2, bu_lsup_1, bu_lsup_4, bu_nor2_1, bu_buf_2, bu_conb_1, bu_fill_1, bu_fill_2
+     - release 0.2
+   * - views
+     - Liberty at tt and ss, Verilog models
+     - the characteriser and the Verilog writer
+   * - block
+     - the routed OpenROAD block on ``unitbu``
+     - the second decoder
+   * - benches
+     - dec_levels, compare_cmos, lp12, margin, lsup_vddl, lsup_flip, lsup_powerup, iso_float, block16 and the shifter topology study
+     - the cells they measure
+   * - faults
+     - decoder_ab_swap_lvs, decoder_ab_swap_logic, lsup_output_pullup, lsup_other_pullup, iso_enable_verilog
+     - the cells and views they are planted in
+
+The second review of the plan set three requirements on parts that are not built yet. Each stands in ``signoff/pending`` until its part is built and meets it.
+
+compare_cmos energy at the input pins
+   The energy that compare_cmos charges to a decoder includes the energy delivered into its input pins. For each input pin the bench counts VDDL times the net charge that flows into the pin over each input change that leaves the pin high. Over a change that leaves the pin low it counts nothing and credits nothing. A signed sum of the input energy is not used, because a pass-transistor decoder returns part of its load's charge through an input on the falling edge, and the signed sum would then hide energy that the input's driver drew from VDDL.
+
+Static current of shifter candidates
+   The shifter topology study measures the VDDH current of each candidate in both settled states, at each corner. A candidate with a conducting path from VDDH in either settled state is rejected. The limit is set near the off-state leakage of the candidate's high-side devices.
+
+Shifter pull-up budget at the least VDDL
+   While one side of a shifter is being pulled down, the pull-up current that remains on that side must be at most half the current of the input device. The study applies this budget at ss with VDDL at 0.45 V, down to which the specification row lsup_least_vddl requires the shifters to flip, and not at the nominal VDDL. The chosen topology must flip in all 30 mismatch samples at the nominal VDDL at both tt and ss.

@@ -1,0 +1,44 @@
+# bulvgen
+
+bulvgen generates a SKY130 standard-cell library for near-threshold logic on a 0.5 V supply (VDDL) that works beside a 1.8 V domain (VDDH). Every cell is described in Python and drawn with gdstk from the project's own device primitives. The LEF abstracts are written from the same descriptions, and the extracted netlists come from the sign-off tool. The library's central cells will be the 14-transistor mixed-logic 2-4 decoders, with level shifters and isolation cells for the crossing to VDDH. Today it holds the inverter bu_inv_1 and the tap cell bu_tap. The bulvgen library reference describes the template, the cells and the build flow in full.
+
+## Building and checking
+
+| command | what it does |
+|---|---|
+| `make` | builds the library under build/: the GDS of every cell, the LEF abstracts and the extracted netlists |
+| `make check` | builds the library, runs the tests and then runs sign-off with `signoff run signoff/bulvgen.toml` |
+| `make views` | copies the built views into the committed folders (lef/ today) |
+
+Both `make` and `make check` set up their own Python environment in .venv from pyproject.toml. CI runs `make check` and never runs `make views`, so the committed views are compared with freshly built ones and are never overwritten by them. After a change that alters a view, run `make views` and commit the result.
+
+The library is signed off only when the last line of the sign-off run reads SIGNOFF PASS. A last line of SIGNOFF OPEN means that every check that failed is listed in signoff/pending, where each row gives the reason, such as a cell, view, bench or fault that is not built yet. An open run is not a sign-off.
+
+## Required tools
+
+| tool | used for |
+|---|---|
+| Python 3.11 | the generator and its tests (`python3` on the PATH, or set `PYTHON3`) |
+| make | the build |
+| gdstk, from PyPI | writing GDS, installed by `make` at the version pinned in pyproject.toml |
+| Magic | extraction, and the kit's full DRC rules |
+| Netgen | LVS |
+| KLayout | the kit's DRC deck |
+| ngspice | every simulation |
+| `signoff` | the project's sign-off tool, which comes with the machine |
+
+`PDK_ROOT` must name the folder that holds the process kits. The generator reads the latch-up rules from the Magic tech file of the kit sky130A in that folder.
+
+## Where things live
+
+| path | holds |
+|---|---|
+| bulvgen/ | the generator, with its template, device primitives, cell descriptions and GDS and LEF writers |
+| cells/ | the hand-written schematic of each cell |
+| lef/ | the committed LEF views |
+| benches/ | SPICE decks, today only the device-level decks of the second review's cases in benches/review |
+| signoff/ | the sign-off configuration, the locked specification limits and the pending list |
+| tests/ | the tests, with planted faults in tests/faults/ |
+| doc/ | the reference manual and the project's design review table |
+| .ci/run | the CI entry point |
+| build/ | everything built, never committed |
