@@ -1,8 +1,8 @@
 from bulvgen import primitives
 from bulvgen.errors import InputError
-from bulvgen.geometry import Drawing, Rect
+from bulvgen.geometry import Drawing, Rect, centred
 from bulvgen.template import (
-    EDGE_MARGIN, HEIGHT, IMPLANT_EDGE, LOW_NFET, LOW_PFET, LVTN_TOP, NPC_BOTTOM, NPC_TOP, NWELL_BOTTOM, NWELL_TOP,
+    EDGE_MARGIN, GRID, HEIGHT, IMPLANT_EDGE, LOW_NFET, LOW_PFET, LVTN_TOP, NPC_BOTTOM, NPC_TOP, NWELL_BOTTOM, NWELL_TOP,
     RAIL_LI_WIDTH, RAIL_WIDTH, RULES, SITE_WIDTH, site_centre,
 )
 
@@ -34,7 +34,7 @@ def body_pins(cell):
     well = Rect(-EDGE_MARGIN, NWELL_BOTTOM, cell.width + EDGE_MARGIN, NWELL_TOP)
     cell.pin("VPB", "nwell", well, use="POWER", direction="INOUT")
     cell.label("nwell.label", "VPB", site_centre(0), HEIGHT)
-    mark = Rect(site_centre(0) - 85, -85, site_centre(0) + 85, 85)
+    mark = centred(site_centre(0), 0, RAIL_LI_WIDTH, RAIL_LI_WIDTH)
     cell.add("pwell.pin", mark)
     cell.pin("VNB", "pwell", mark, use="GROUND", direction="INOUT")
     cell.label("pwell.label", "VNB", site_centre(0), 0)
@@ -66,15 +66,18 @@ def bu_inv_1():
     n, p = fets["MN"], fets["MP"]
 
     # input: both pfet gates and the nfet gate meet a poly bar to the contact under pin A
+    # the contact sits left of the pin centre so that its pad keeps half the poly spacing from the cell edge
     pin_x = site_centre(2)
+    contact_x = min(pin_x, cell.width - RULES["poly.2"] // 2 - RULES["licon.8"] - primitives.LICON // 2)
     contact_y = (NPC_BOTTOM + NPC_TOP) // 2
-    licon, shapes = primitives.poly_contact(pin_x - 15, contact_y)
+    licon, shapes = primitives.poly_contact(contact_x, contact_y)
     cell.extend(shapes)
     cell.add("poly", Rect(n.gates[0].x0, n.gates[0].y1, n.gates[0].x1, p.gates[0].y0))
     pad = next(rect for layer, rect in shapes if layer == "poly")
     cell.add("poly", Rect(p.gates[0].x0, pad.y0, pad.x1, pad.y1))
     cell.add("poly", Rect(p.gates[1].x0, pad.y0, p.gates[1].x1, p.gates[1].y0))
-    pin_a = Rect(pin_x - 100, primitives.INNER_LI_BOTTOM, pin_x + 100, licon.y1 + RULES["li.5"])
+    half = max(pin_x - licon.x0, licon.x1 - pin_x, RULES["li.1"] // 2 + GRID)
+    pin_a = Rect(pin_x - half, primitives.INNER_LI_BOTTOM, pin_x + half, licon.y1 + RULES["li.5"])
     cell.add("li1", pin_a)
     signal_pin(cell, "A", pin_a, "INPUT")
 
@@ -100,7 +103,7 @@ def bu_tap():
     cell.add("psdm", Rect(0, HEIGHT - EDGE_MARGIN, cell.width, HEIGHT + EDGE_MARGIN))
 
     # substrate tap below the nwell, well tap inside it, each joined to its rail on li1
-    side = RULES["difftap.3"] // 2 + 10
+    side = RULES["difftap.3"] // 2
     enclosure = RULES["nsd.5a"]
     substrate = Rect(side, EDGE_MARGIN + enclosure, cell.width - side,
                      min(IMPLANT_EDGE - spacing, NWELL_BOTTOM - RULES["difftap.11"] + enclosure) - enclosure)
