@@ -2,7 +2,7 @@ from bulvgen import primitives
 from bulvgen.errors import InputError
 from bulvgen.geometry import Drawing, Rect, centred
 from bulvgen.template import (
-    EDGE_MARGIN, GRID, HEIGHT, IMPLANT_EDGE, LOW_NFET, LOW_PFET, LVTN_TOP, NPC_BOTTOM, NPC_TOP, NWELL_BOTTOM, NWELL_TOP,
+    EDGE_MARGIN, HEIGHT, IMPLANT_EDGE, LOW_NFET, LOW_PFET, LVTN_TOP, NPC_BOTTOM, NPC_TOP, NWELL_BOTTOM, NWELL_TOP,
     RAIL_LI_WIDTH, RAIL_WIDTH, RULES, SITE_WIDTH, site_centre,
 )
 
@@ -76,7 +76,7 @@ def bu_inv_1():
     pad = next(rect for layer, rect in shapes if layer == "poly")
     cell.add("poly", Rect(p.gates[0].x0, pad.y0, pad.x1, pad.y1))
     cell.add("poly", Rect(p.gates[1].x0, pad.y0, p.gates[1].x1, p.gates[1].y0))
-    half = max(pin_x - licon.x0, licon.x1 - pin_x, RULES["li.1"] // 2 + GRID)
+    half = max(pin_x - licon.x0, licon.x1 - pin_x, RULES["li.1"] // 2)
     pin_a = Rect(pin_x - half, primitives.INNER_LI_BOTTOM, pin_x + half, licon.y1 + RULES["li.5"])
     cell.add("li1", pin_a)
     signal_pin(cell, "A", pin_a, "INPUT")
@@ -88,7 +88,6 @@ def bu_inv_1():
     signal_pin(cell, "Y", pin_y, "OUTPUT")
 
     body_pins(cell)
-    cell.devices = devices
     return cell
 
 
@@ -105,8 +104,8 @@ def bu_tap():
     # substrate tap below the nwell, well tap inside it, each joined to its rail on li1
     side = RULES["difftap.3"] // 2
     enclosure = RULES["nsd.5a"]
-    substrate = Rect(side, EDGE_MARGIN + enclosure, cell.width - side,
-                     min(IMPLANT_EDGE - spacing, NWELL_BOTTOM - RULES["difftap.11"] + enclosure) - enclosure)
+    substrate_top = min(IMPLANT_EDGE - spacing - enclosure, NWELL_BOTTOM - RULES["difftap.11"])
+    substrate = Rect(side, EDGE_MARGIN + enclosure, cell.width - side, substrate_top)
     licons, shapes = primitives.tap("p", substrate)
     cell.extend(shapes)
     for licon in licons:
@@ -118,7 +117,6 @@ def bu_tap():
     cell.extend(shapes)
     for licon in licons:
         cell.add("li1", Rect(licon.x0, licon.y0 - RULES["li.5"], licon.x1, HEIGHT))
-    cell.devices = []
     return cell
 
 
