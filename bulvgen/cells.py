@@ -1,4 +1,4 @@
-from bulvgen import primitives
+from bulvgen import contacts, primitives
 from bulvgen.errors import InputError
 from bulvgen.geometry import Drawing, Rect, centred
 from bulvgen.template import (
@@ -49,33 +49,37 @@ def signal_pin(cell, name, rect, direction):
     cell.label("li1.label", name, centre, rect.centre[1])
 
 
-def bu_inv_1():
+def inverter(name, n_width, n_fingers, p_width, p_fingers, sites=3):
+    """Inverter with its input on a poly bar across both rows and its output on the drain columns."""
     devices = [
-        ("MN", LOW_NFET, 420, 150, 1, ["VSS", "Y"]),
-        ("MP", LOW_PFET, 630, 150, 2, ["VDDL", "Y", "VDDL"]),
+        ("MN", LOW_NFET, n_width, 150, n_fingers, ["VSS" if k % 2 == 0 else "Y" for k in range(n_fingers + 1)]),
+        ("MP", LOW_PFET, p_width, 150, p_fingers, ["VDDL" if k % 2 == 0 else "Y" for k in range(p_fingers + 1)]),
     ]
-    cell = frame("bu_inv_1", 3)
+    cell = frame(name, sites)
     cell.add("lvtn", Rect(0, -EDGE_MARGIN, cell.width, LVTN_TOP))
     cell.add("npc", Rect(0, NPC_BOTTOM, cell.width, NPC_TOP))
     first = primitives.LICON // 2 + RULES["licon.5a"] + RULES["difftap.3"] // 2
 
     fets = {}
-    for name, kind, w, l, fingers, nets in devices:
-        fets[name] = primitives.fet(kind, w, l, fingers, first, nets)
-        cell.extend(fets[name].shapes)
+    for device, kind, w, l, fingers, nets in devices:
+        fets[device] = primitives.fet(kind, w, l, fingers, first, nets)
+        cell.extend(fets[device].shapes)
     n, p = fets["MN"], fets["MP"]
 
-    # input: both pfet gates and the nfet gate meet a poly bar to the contact under pin A
+    # input: every gate meets a poly bar to the contact under pin A
     # the contact sits left of the pin centre so that its pad keeps half the poly spacing from the cell edge
-    pin_x = site_centre(2)
+    pin_x = site_centre(sites - 1)
     contact_x = min(pin_x, cell.width - RULES["poly.2"] // 2 - RULES["licon.8"] - primitives.LICON // 2)
     contact_y = (NPC_BOTTOM + NPC_TOP) // 2
     licon, shapes = primitives.poly_contact(contact_x, contact_y)
     cell.extend(shapes)
-    cell.add("poly", Rect(n.gates[0].x0, n.gates[0].y1, n.gates[0].x1, p.gates[0].y0))
     pad = next(rect for layer, rect in shapes if layer == "poly")
-    cell.add("poly", Rect(p.gates[0].x0, pad.y0, pad.x1, pad.y1))
-    cell.add("poly", Rect(p.gates[1].x0, pad.y0, p.gates[1].x1, p.gates[1].y0))
+    cell.add("poly", Rect(n.gates[0].x0, pad.y0, pad.x1, pad.y1))
+    for k in range(max(n.fingers, p.fingers)):
+        x0, x1 = (n.gates[k].x0, n.gates[k].x1) if k < n.fingers else (p.gates[k].x0, p.gates[k].x1)
+        bottom = n.gates[k].y1 if k < n.fingers else pad.y0
+        top = p.gates[k].y0 if k < p.fingers else pad.y1
+        cell.add("poly", Rect(x0, bottom, x1, top))
     half = max(pin_x - licon.x0, licon.x1 - pin_x, RULES["li.1"] // 2)
     pin_a = Rect(pin_x - half, primitives.INNER_LI_BOTTOM, pin_x + half, licon.y1 + RULES["li.5"])
     cell.add("li1", pin_a)
@@ -89,6 +93,10 @@ def bu_inv_1():
 
     body_pins(cell)
     return cell
+
+
+def bu_inv_1():
+    return inverter("bu_inv_1", 420, 1, 630, 2)
 
 
 def bu_tap():
@@ -126,4 +134,6 @@ CELLS = {"bu_inv_1": bu_inv_1, "bu_tap": bu_tap}
 def build(name):
     if name not in CELLS:
         raise InputError(f"unknown cell {name!r}; the library has {', '.join(sorted(CELLS))}")
-    return CELLS[name]()
+    cell = CELLS[name]()
+    contacts.check_landing(cell)
+    return cell

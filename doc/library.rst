@@ -81,6 +81,8 @@ All geometry is held as whole nanometres on the kit's grid. Every row value belo
 
 Every kit rule that the template uses is held once in its rule table under the kit's rule name, such as licon.7 or nsd.1. A finger wider than its row, a size off the grid or below the model's least size, and a pin off a site centre are refused when the cell is built.
 
+A contact cut that does not land is refused in the same way. Every licon must lie wholly on diff and tap or wholly on poly, and wholly under li1. Every mcon must lie wholly on li1 and wholly under met1. The error names the cell, the layer and the centre of the cut. The sign-off tool's DRC does not see a licon over field, because the kit's KLayout deck has no rule for it and Magic drops a bare cut when it reads the GDS, so this check stands in for it.
+
 Cells
 =====
 

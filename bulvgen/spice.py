@@ -1,0 +1,79 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from bulvgen.errors import InputError
+from bulvgen.template import KITS
+
+CORNERS = {"tt": 25, "ss": -40}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)")
+
+
+class SimulationError(InputError):
+    """An ngspice run that failed, or output that could not be read; the message names it."""
+
+
+def models(pdk_root=None, kit=None):
+    root = pdk_root or os.environ.get("PDK_ROOT")
+    kit = kit or os.environ.get("PDK") or KITS[0]
+    if not root:
+        raise SimulationError("PDK_ROOT is not set, so the kit's combined models cannot be found")
+    path = Path(root) / kit / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise SimulationError(f"{path}: combined models not found")
+    return path
+
+
+def header(corner, gmin="1e-15"):
+    """Model section, temperature and options of one corner."""
+    if corner not in CORNERS:
+        raise SimulationError(f"unknown corner {corner!r}; the library has {', '.join(CORNERS)}")
+    return "\n".join([
+        f".lib {models()} {corner}",
+        f".temp {CORNERS[corner]}",
+        f".option gmin={gmin}",
+    ])
+
+
+def run(deck, folder, name="deck"):
+    """Run one deck in batch mode in its own folder with one thread, and return what ngspice printed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0:
+        raise SimulationError(f"{path}: ngspice exited with status {result.returncode}; see {name}.log")
+    for line in output.splitlines():
+        if re.match(r"\s*(Error|ERROR)\b", line) or "could not find a valid modelname" in line:
+            raise SimulationError(f"{path}: {line.strip()}")
+    return output
+
+
+def figures(text, names, source="ngspice output"):
+    """The values printed as 'name = value' for each of names; a missing or unreadable one is an error."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            name, value = match.groups()
+            try:
+                number = float(value)
+            except ValueError:
+                raise SimulationError(f"{source}: {name} = {value} is not a number") from None
+            if not math.isfinite(number):
+                raise SimulationError(f"{source}: {name} = {value} is not finite")
+            if name in found and found[name] != number:
+                raise SimulationError(f"{source}: {name} is printed twice, as {found[name]} and {number}")
+            found[name] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"{source}: no value for {', '.join(missing)}")
+    return found
