@@ -83,6 +83,165 @@ Every kit rule that the template uses is held once in its rule table under the k
 
 A contact cut that does not land is refused in the same way. Every licon must lie wholly on diff and tap or wholly on poly, and wholly under li1. Every mcon must lie wholly on li1 and wholly under met1. The error names the cell, the layer and the centre of the cut. The sign-off tool's DRC does not see a licon over field, because the kit's KLayout deck has no rule for it and Magic drops a bare cut when it reads the GDS, so this check stands in for it.
 
+Device currents
+===============
+
+Every sizing in the library starts from the project's own device currents, below. They were made by ``.venv/bin/python benches/device_currents.py`` with the kit's combined models at both corners and gmin at 1e-18 S. Each device is one finger with a contact column at each end, and carries the junction areas and perimeters that Magic extracts for it, with the diffusion reaching 0.265 um past the gate on each side. Every current is the drain current alone, read from a source of its own on the drain. The on currents of the low-side devices are given per micron of width, and all other currents are for the whole device. A current under 10 aA is below what the simulation resolves.
+
+.. list-table:: Device currents
+   :header-rows: 1
+   :widths: 30 8 8 26 14 14
+
+   * - device
+     - W (um)
+     - L (um)
+     - bias
+     - tt, 25 °C
+     - ss, −40 °C
+   * - ``sky130_fd_pr__nfet_01v8_lvt``
+     - 0.42
+     - 0.15
+     - on, Vgs = Vds = 0.5 V
+     - 113 nA/um
+     - 1.29 nA/um
+   * - ``sky130_fd_pr__nfet_01v8_lvt``
+     - 0.42
+     - 0.15
+     - off, Vgs = 0, Vds = 0.5 V
+     - 228 fA
+     - 39.0 aA
+   * - ``sky130_fd_pr__nfet_01v8_lvt``
+     - 1
+     - 0.15
+     - on, Vgs = Vds = 0.5 V
+     - 139 nA/um
+     - 2.90 nA/um
+   * - ``sky130_fd_pr__nfet_01v8_lvt``
+     - 1
+     - 0.15
+     - off, Vgs = 0, Vds = 0.5 V
+     - 526 fA
+     - 239 aA
+   * - ``sky130_fd_pr__pfet_01v8``
+     - 0.42
+     - 0.15
+     - on, Vsg = Vsd = 0.5 V
+     - 47.1 nA/um
+     - 391 pA/um
+   * - ``sky130_fd_pr__pfet_01v8``
+     - 0.42
+     - 0.15
+     - off, Vsg = 0, Vsd = 0.5 V
+     - 2.87 pA
+     - 110 aA
+   * - ``sky130_fd_pr__pfet_01v8``
+     - 0.63
+     - 0.15
+     - on, Vsg = Vsd = 0.5 V
+     - 55.7 nA/um
+     - 552 pA/um
+   * - ``sky130_fd_pr__pfet_01v8``
+     - 0.63
+     - 0.15
+     - off, Vsg = 0, Vsd = 0.5 V
+     - 7.07 pA
+     - 556 aA
+   * - ``sky130_fd_pr__pfet_01v8``
+     - 1
+     - 0.15
+     - on, Vsg = Vsd = 0.5 V
+     - 46.8 nA/um
+     - 406 pA/um
+   * - ``sky130_fd_pr__pfet_01v8``
+     - 1
+     - 0.15
+     - off, Vsg = 0, Vsd = 0.5 V
+     - 8.42 pA
+     - 357 aA
+   * - ``sky130_fd_pr__nfet_01v8``
+     - 0.42
+     - 0.15
+     - on, Vgs = 0.5 V, Vds = 1.8 V
+     - 20.7 nA
+     - 84.2 pA
+   * - ``sky130_fd_pr__nfet_01v8``
+     - 0.42
+     - 0.15
+     - on, Vgs = 0.45 V, Vds = 1.8 V
+     - 5.62 nA
+     - 11.9 pA
+   * - ``sky130_fd_pr__nfet_01v8``
+     - 0.42
+     - 0.15
+     - off, Vgs = 0, Vds = 1.8 V
+     - 30.7 fA
+     - under 10 aA
+   * - ``sky130_fd_pr__pfet_01v8_hvt``
+     - 0.42
+     - 0.15
+     - on, Vsg = Vsd = 1.8 V
+     - 55.4 uA
+     - 40.9 uA
+   * - ``sky130_fd_pr__pfet_01v8_hvt``
+     - 0.42
+     - 0.15
+     - off, Vsg = 0, Vsd = 1.8 V
+     - 2.25 pA
+     - 2.58 pA
+   * - ``sky130_fd_pr__pfet_01v8_hvt``
+     - 0.63
+     - 0.15
+     - on, Vsg = Vsd = 1.8 V
+     - 83.8 uA
+     - 56.5 uA
+   * - ``sky130_fd_pr__pfet_01v8_hvt``
+     - 0.63
+     - 0.15
+     - off, Vsg = 0, Vsd = 1.8 V
+     - 1.43 pA
+     - 1.49 pA
+   * - ``sky130_fd_pr__pfet_01v8_hvt``
+     - 0.42
+     - 2
+     - on, Vsg = Vsd = 1.8 V
+     - 4.70 uA
+     - 3.97 uA
+   * - ``sky130_fd_pr__pfet_01v8_hvt``
+     - 0.42
+     - 2
+     - off, Vsg = 0, Vsd = 1.8 V
+     - 1.20 pA
+     - 1.57 pA
+
+Narrow fingers do not follow the per-micron current of a 1 um device. The lvt nfet finger of 0.42 um loses a fifth of it at tt and more than half at ss, while the pfet_01v8 fingers lose nothing.
+
+.. list-table:: On-current ratios
+   :header-rows: 1
+   :widths: 30 40 15 15
+
+   * - on current
+     - devices
+     - tt, 25 °C
+     - ss, −40 °C
+   * - per um, narrow finger to 1 um
+     - ``sky130_fd_pr__nfet_01v8_lvt`` 0.42 um to 1 um
+     - 0.81
+     - 0.44
+   * - per um, narrow finger to 1 um
+     - ``sky130_fd_pr__pfet_01v8`` 0.42 um to 1 um
+     - 1.01
+     - 0.96
+   * - per um, narrow finger to 1 um
+     - ``sky130_fd_pr__pfet_01v8`` 0.63 um to 1 um
+     - 1.19
+     - 1.36
+   * - bu_inv_1, pull-up to pull-down
+     - pfet 2 x 0.63 um against nfet 1 x 0.42 um
+     - 1.48
+     - 1.29
+
+A device without junction areas reads about 10 fA more at every bias, which is more than the whole off current of the low-side devices at ss. Every bench therefore gives its devices their junction areas.
+
 Cells
 =====
 
