@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/bulvgen.toml
 CELLS := $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' $(CONFIG) | tr -d '",')
 
-.PHONY: all tools gds lef extract views test check signoff clean
+.PHONY: all tools gds lef extract views test check signoff devices inverter-sizing clean
 
 all: tools gds lef extract
 
@@ -37,6 +37,13 @@ signoff: all
 	signoff run $(CONFIG)
 
 check: all test signoff
+
+# studies whose figures the library reference quotes; neither is part of check
+devices: $(PY)
+	$(PY) benches/device_currents.py
+
+inverter-sizing: $(PY)
+	$(PY) benches/inverter_sizing.py
 
 clean:
 	rm -rf build

@@ -96,7 +96,7 @@ def inverter(name, n_width, n_fingers, p_width, p_fingers, sites=3):
 
 
 def bu_inv_1():
-    return inverter("bu_inv_1", 420, 1, 630, 2)
+    return inverter("bu_inv_1", 420, 2, 420, 2, sites=4)
 
 
 def bu_tap():

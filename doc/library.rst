@@ -236,9 +236,9 @@ Narrow fingers do not follow the per-micron current of a 1 um device. The lvt nf
      - 1.19
      - 1.36
    * - bu_inv_1, pull-up to pull-down
-     - pfet 2 x 0.63 um against nfet 1 x 0.42 um
-     - 1.48
-     - 1.29
+     - pfet 2 x 0.42 um against nfet 2 x 0.42 um
+     - 0.42
+     - 0.30
 
 A device without junction areas reads about 10 fA more at every bias, which is more than the whole off current of the low-side devices at ss. Every bench therefore gives its devices their junction areas.
 
@@ -257,15 +257,197 @@ Cells
    * - bu_inv_1
      - Y = !A
      - A, Y, VDDL, VSS, VPB, VNB
-     - 3
-     - MN, ``nfet_01v8_lvt``, one finger as wide as the n row allows. MP, ``pfet_01v8``, two fingers as wide as the p row allows.
+     - 4
+     - MN, ``nfet_01v8_lvt``, two fingers of 0.42 um. MP, ``pfet_01v8``, two fingers of 0.42 um.
    * - bu_tap
      - ties the nwell to VDDL and the substrate to VSS
      - VDDL, VSS
      - 2
      - none, one substrate tap and one well tap
 
-Both devices of bu_inv_1 have a length of 0.15 um. The pull-up is three times the width of the pull-down, because the plan's device table (the plan's section Device headroom at 0.5 V) gives the pfet_01v8 about a third of the lvt nfet's current per micron at tt.
+Both devices of bu_inv_1 have a length of 0.15 um. Its sizing was chosen by the study in the section Inverter sizing below. A cell with two nfet fingers needs four sites, because a third diffusion column in three sites would sit under pin A.
+
+Inverter sizing
+---------------
+
+bu_inv_1 is sized from simulations of extracted layouts, because the on currents of the section Device currents do not predict its switching point. The first sizing, one nfet finger of 0.42 um and two pfet fingers of 0.63 um, had a switching point of 312.2 mV at tt and 295.3 mV at ss. The sizing now drawn carries less than half the on current in its pull-up than in its pull-down, yet its switching point still lies above VDDL/2 at both corners.
+
+Twelve candidates were drawn by the inverter generator, with one or two nfet fingers of 0.42 um and one or two pfet fingers of 0.42, 0.525 or 0.63 um, all 0.15 um long. A candidate is named by its sizes, so inv_n2x420_p1x525 has two nfet fingers of 0.42 um and one pfet finger of 0.525 um. Each layout is extracted by ``signoff extract`` and simulated at both corners with VDDL at 0.5 V and gmin at 1e-15 S.
+
+.. list-table:: Figures of the sizing study
+   :header-rows: 1
+   :widths: 25 75
+
+   * - figure
+     - definition
+   * - switching point
+     - input voltage at which the output equals the input in a DC sweep, which a self-biased operating point matched within 1 uV on every candidate
+   * - FO4 delay
+     - mean of tphl and tplh at 50% of VDDL, with the candidate driven through a copy of itself from a ramp and loaded by four copies of itself whose outputs are open
+   * - energy per cycle
+     - energy drawn from the supply of the candidate under test over one rise and one fall of its input
+   * - mean leakage
+     - mean of the VDDL power with A low and with A high
+
+A first run with 1 ms holds finds the delays at the corner. The measured run then uses ramps of twice the mean delay and holds of twenty times the slower edge, so that its length follows the corner, and it is refused if the output is not within 1% of its rail at the end of each hold.
+
+The candidate whose switching point at ss lies nearest VDDL/2 is chosen, unless its FO4 delay exceeds that of the first sizing by more than 20% at either corner. Switching points within 1 mV of each other are a tie, which goes to the smaller area and then to the lower mean leakage at tt. The figures below were made by ``make inverter-sizing``, which took 88 s of wall time on this machine with four ngspice processes.
+
+.. list-table:: Inverter sizing candidates at VDDL 0.5 V
+   :header-rows: 1
+   :widths: 22 10 11 11 11 11 12 12
+
+   * - candidate
+     - area (um2)
+     - switching point at tt (mV)
+     - switching point at ss (mV)
+     - FO4 delay at tt (ns)
+     - FO4 delay at ss (ns)
+     - energy per cycle at tt (fJ)
+     - mean leakage at tt (pW)
+   * - inv_n1x420_p1x420
+     - 3.2844
+     - 286.7
+     - 269.5
+     - 82.7
+     - 9071.1
+     - 1.639
+     - 0.776
+   * - inv_n1x420_p1x525
+     - 3.2844
+     - 294.1
+     - 282.1
+     - 71.6
+     - 6939.1
+     - 1.733
+     - 1.41
+   * - inv_n1x420_p1x630
+     - 3.2844
+     - 297.1
+     - 285.2
+     - 68.5
+     - 6590.0
+     - 1.827
+     - 1.82
+   * - inv_n1x420_p2x420
+     - 3.2844
+     - 301.9
+     - 279.7
+     - 67.2
+     - 7053.5
+     - 2.056
+     - 1.49
+   * - inv_n1x420_p2x525
+     - 3.2844
+     - 309.4
+     - 292.3
+     - 63.4
+     - 5999.9
+     - 2.247
+     - 2.76
+   * - inv_n1x420_p2x630
+     - 3.2844
+     - 312.2
+     - 295.3
+     - 64.4
+     - 6039.8
+     - 2.437
+     - 3.59
+   * - inv_n2x420_p1x420
+     - 4.3792
+     - 271.2
+     - 259.2
+     - 95.2
+     - 10598.5
+     - 2.226
+     - 0.832
+   * - inv_n2x420_p1x525
+     - 4.3792
+     - 278.6
+     - 271.8
+     - 77.7
+     - 7495.5
+     - 2.324
+     - 1.46
+   * - inv_n2x420_p1x630
+     - 4.3792
+     - 281.7
+     - 274.9
+     - 71.3
+     - 6853.2
+     - 2.418
+     - 1.88
+   * - inv_n2x420_p2x420
+     - 4.3792
+     - 286.7
+     - 269.5
+     - 66.1
+     - 7119.5
+     - 2.646
+     - 1.55
+   * - inv_n2x420_p2x525
+     - 4.3792
+     - 294.1
+     - 282.1
+     - 57.9
+     - 5518.2
+     - 2.837
+     - 2.81
+   * - inv_n2x420_p2x630
+     - 4.3792
+     - 297.1
+     - 285.2
+     - 56.0
+     - 5305.6
+     - 3.025
+     - 3.65
+
+inv_n2x420_p2x420 is chosen and drawn as bu_inv_1. Three candidates were refused for delay at both corners, among them inv_n2x420_p1x420, whose switching point of 259.2 mV at ss lies nearest VDDL/2, and inv_n1x420_p1x420, which has the chosen cell's switching point in three sites.
+
+.. list-table:: bu_inv_1 against the first sizing
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - first sizing
+     - bu_inv_1
+     - change
+   * - switching point at tt
+     - 312.2 mV
+     - 286.7 mV
+     - 25.5 mV nearer VDDL/2
+   * - switching point at ss
+     - 295.3 mV
+     - 269.5 mV
+     - 25.8 mV nearer VDDL/2
+   * - FO4 delay at tt
+     - 64.4 ns
+     - 66.1 ns
+     - +2.6%
+   * - FO4 delay at ss
+     - 6.04 us
+     - 7.12 us
+     - +17.9%
+   * - tphl and tplh at ss
+     - 6.43 and 5.64 us
+     - 5.73 and 8.51 us
+     - −11% and +51%
+   * - energy per cycle at tt
+     - 2.437 fJ
+     - 2.646 fJ
+     - +8.6%
+   * - leakage at tt, A low and A high
+     - 0.114 and 7.07 pW
+     - 0.228 and 2.87 pW
+     - ×2 and −59%
+   * - area
+     - 3.2844 um2
+     - 4.3792 um2
+     - +33%
+
+The cells that follow start from the same ratio, equal pull-up and pull-down widths per finger.
+
+At ss every leakage figure of the study is below 0.002 pW. At gmin 1e-15 S a drain junction reverse-biased by 0.5 V carries 0.5 fA, about the whole A-low figure of a one-finger nfet, so the leakage at ss measures the simulator's conductance floor as much as the devices, and the choice does not use it.
 
 bu_tap needs two sites. Both of its tap implants must keep the implant spacing of nsd.1 (0.38 um) from the implant edge that the logic cells share, and each tap must reach the kit's least tap area (psd.10b) while its licon keeps the end enclosure of licon.7 (0.12 um). A tap one site wide cannot meet all three, so each tap runs along the cell's width and carries its contacts in that direction. Its LEF class is CORE WELLTAP.
 
@@ -389,7 +571,7 @@ Sign-off
    * - bias
      - VDDL and VPB on the corner's supply, VNB at 0, VDDH on the corner's high supply
    * - simulator options
-     - ``gmin=1e-15``, so that leakage at ss is not masked by the simulator's conductance floor
+     - ``gmin=1e-15``, a thousand times below ngspice's default. Its floor is still near the whole leakage of a small cell at ss (see Inverter sizing)
    * - rebuilt
      - lef/*.lef against build/lef/*.lef
    * - faults
@@ -415,7 +597,7 @@ The run of ``signoff run signoff/bulvgen.toml`` on this machine ended SIGNOFF OP
      -
    * - lvs
      - pass
-     - figures bu_inv_1.area_um2 = 3.2844 and bu_tap.area_um2 = 2.1896
+     - figures bu_inv_1.area_um2 = 4.3792 and bu_tap.area_um2 = 2.1896
    * - pex
      - pass
      -
@@ -447,7 +629,7 @@ The run of ``signoff run signoff/bulvgen.toml`` on this machine ended SIGNOFF OP
      - open
      - the benches of the specification's rows are not built yet
 
-Every open check is listed in ``signoff/pending``, a row for each key. Rows that begin with ``bulvgen:`` name items of the sign-off run. Rows that begin with ``library:`` are the project's own and name each cell, view, bench, fault and review case that is not built yet. A row under which nothing fails any longer must be removed. LVS does not judge a tap's ties to the wells inside the tap cell itself. The routed check compares the body of each transistor in the block, so bu_tap's ties are judged only once the routed block exists.
+Every open check is listed in ``signoff/pending``, a row for each key. Rows that begin with ``bulvgen:`` name items of the sign-off run. Rows that begin with ``library:`` are the project's own and name each cell, view, bench, fault and review case that is not built yet, and each shortcoming of the sign-off tool with the project's own check that stands in for it. A row under which nothing fails any longer must be removed. LVS does not judge a tap's ties to the wells inside the tap cell itself. The routed check compares the body of each transistor in the block, so bu_tap's ties are judged only once the routed block exists.
 
 Parts not built yet
 ===================

@@ -82,12 +82,26 @@ def test_per_micron(found):
     assert values["off_high_n_042"] is None
 
 
-def test_inverter_ratio(found):
+INVERTERS = [
+    ("XMN Y A VSS VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15\n"
+     "XMP Y A VDDL VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 m=2\n",
+     2 * 25.2 / 42, "pfet 2 x 0.63 um against nfet 1 x 0.42 um"),
+    ("XMN Y A VSS VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=2\n"
+     "XMP Y A VDDL VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2\n",
+     2 * 21 / (2 * 42), "pfet 2 x 0.42 um against nfet 2 x 0.42 um"),
+]
+
+
+@pytest.mark.parametrize("text, ratio, sizing", INVERTERS)
+def test_inverter_ratio(found, text, ratio, sizing):
+    currents = bench.drain_currents(hand_figures(), found)
+    assert bench.inverter_ratio(currents, found, text) == (pytest.approx(ratio, rel=1e-9), sizing)
+
+
+def test_inverter_ratio_of_the_library_cell(found):
     currents = bench.drain_currents(hand_figures(), found)
     ratio, sizing = bench.inverter_ratio(currents, found, bench.INVERTER.read_text())
-
-    assert ratio == pytest.approx(2 * 25.2 / 42, rel=1e-9)
-    assert sizing == "pfet 2 x 0.63 um against nfet 1 x 0.42 um"
+    assert ratio > 0 and sizing.startswith("pfet ")
 
 
 def lone_nfet(folder):

@@ -115,7 +115,7 @@ def test_rail_pins_abut(inverter_lef, name):
 
 
 def test_inverter_size_and_site(inverter_lef):
-    assert inverter_lef["size"] == "1.380 BY 2.380"
+    assert inverter_lef["size"] == "1.840 BY 2.380"
     assert inverter_lef["site"] == "unitbu"
 
 

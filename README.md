@@ -9,6 +9,8 @@ bulvgen generates a SKY130 standard-cell library for near-threshold logic on a 0
 | `make` | builds the library under build/: the GDS of every cell, the LEF abstracts and the extracted netlists |
 | `make check` | builds the library, runs the tests and then runs sign-off with `signoff run signoff/bulvgen.toml` |
 | `make views` | copies the built views into the committed folders (lef/ today) |
+| `make devices` | runs the device current bench at tt and ss and prints the table that the library reference quotes |
+| `make inverter-sizing` | draws, extracts and simulates the inverter sizing candidates at tt and ss and prints their figures and the choice |
 
 Both `make` and `make check` set up their own Python environment in .venv from pyproject.toml. CI runs `make check` and never runs `make views`, so the committed views are compared with freshly built ones and are never overwritten by them. After a change that alters a view, run `make views` and commit the result.
 
@@ -36,7 +38,7 @@ The library is signed off only when the last line of the sign-off run reads SIGN
 | bulvgen/ | the generator, with its template, device primitives, cell descriptions and GDS and LEF writers |
 | cells/ | the hand-written schematic of each cell |
 | lef/ | the committed LEF views |
-| benches/ | SPICE decks, today only the device-level decks of the second review's cases in benches/review |
+| benches/ | SPICE decks and the scripts that run them: the device currents, the inverter sizing study, and the device-level decks of the second review's cases in benches/review |
 | signoff/ | the sign-off configuration, the locked specification limits and the pending list |
 | tests/ | the tests, with planted faults in tests/faults/ |
 | doc/ | the reference manual and the project's design review table |
