@@ -577,7 +577,7 @@ Sign-off
    * - faults
      - stale_lef, built by ``tests/faults/stale_lef.sh``, which shortens pin A in the committed bu_inv_1 LEF of a copy and must fail the rebuilt check
 
-The run of ``signoff run signoff/bulvgen.toml`` on this machine ended SIGNOFF OPEN in about 8 s of wall time. Its results are listed below.
+The run of ``signoff run signoff/bulvgen.toml`` on this machine ended SIGNOFF OPEN in about 15 s of wall time. Its results are listed below.
 
 .. list-table:: Results of the sign-off run
    :header-rows: 1
@@ -660,7 +660,7 @@ Parts not built yet
      - decoder_ab_swap_lvs, decoder_ab_swap_logic, lsup_output_pullup, lsup_other_pullup, iso_enable_verilog
      - the cells and views they are planted in
 
-The second review of the plan set three requirements on parts that are not built yet. Each stands in ``signoff/pending`` until its part is built and meets it.
+The second design review, recorded in the project's design review table, set three requirements on parts that are not built yet. Each stands in ``signoff/pending`` until its part is built and meets it.
 
 compare_cmos energy at the input pins
    The energy that compare_cmos charges to a decoder includes the energy delivered into its input pins. For each input pin the bench counts VDDL times the net charge that flows into the pin over each input change that leaves the pin high. Over a change that leaves the pin low it counts nothing and credits nothing. A signed sum of the input energy is not used, because a pass-transistor decoder returns part of its load's charge through an input on the falling edge, and the signed sum would then hide energy that the input's driver drew from VDDL.
