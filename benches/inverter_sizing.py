@@ -42,8 +42,7 @@ class Candidate:
 
     @property
     def sites(self):
-        # a second nfet finger would put the third diffusion column under pin A
-        return 3 if self.n_fingers == 1 else 4
+        return 3
 
     def drawing(self):
         return cells.inverter(self.name, N_WIDTH, self.n_fingers, self.p_width, self.p_fingers, sites=self.sites)

@@ -1,8 +1,10 @@
-from bulvgen import contacts, primitives
+from dataclasses import dataclass
+
+from bulvgen import contacts, primitives, router
 from bulvgen.errors import InputError
 from bulvgen.geometry import Drawing, Rect, centred
 from bulvgen.template import (
-    EDGE_MARGIN, HEIGHT, IMPLANT_EDGE, LOW_NFET, LOW_PFET, LVTN_TOP, NPC_BOTTOM, NPC_TOP, NWELL_BOTTOM, NWELL_TOP,
+    EDGE_MARGIN, GRID, HEIGHT, IMPLANT_EDGE, LOW_NFET, LOW_PFET, LVTN_TOP, NPC_BOTTOM, NPC_TOP, NWELL_BOTTOM, NWELL_TOP,
     RAIL_LI_WIDTH, RAIL_WIDTH, RULES, SITE_WIDTH, site_centre,
 )
 
@@ -49,54 +51,177 @@ def signal_pin(cell, name, rect, direction):
     cell.label("li1.label", name, centre, rect.centre[1])
 
 
-def inverter(name, n_width, n_fingers, p_width, p_fingers, sites=3):
-    """Inverter with its input on a poly bar across both rows and its output on the drain columns."""
-    devices = [
-        ("MN", LOW_NFET, n_width, 150, n_fingers, ["VSS" if k % 2 == 0 else "Y" for k in range(n_fingers + 1)]),
-        ("MP", LOW_PFET, p_width, 150, p_fingers, ["VDDL" if k % 2 == 0 else "Y" for k in range(p_fingers + 1)]),
-    ]
-    cell = frame(name, sites)
-    cell.add("lvtn", Rect(0, -EDGE_MARGIN, cell.width, LVTN_TOP))
-    cell.add("npc", Rect(0, NPC_BOTTOM, cell.width, NPC_TOP))
+# a gate moves this far per step, and at most this many steps, from the columns that block its contact
+SPREAD_STEPS = 400
+SPREAD_STEP = 3 * GRID
+
+
+@dataclass(frozen=True)
+class Device:
+    kind: str
+    gate: str
+    ends: tuple
+    width: int
+    length: int = 150
+
+
+def slot_positions(name, strips, length, gate_nets=None, extra=None):
+    """x of each slot, contact columns on even slots and gates on odd ones.
+
+    A break in a row's diffusion spreads its slots, and so do two neighbouring gates of different nets, whose
+    poly contacts need the router's contact pitch."""
+    gate_nets = gate_nets or {}
+    extra = extra or {}
     first = primitives.LICON // 2 + RULES["licon.5a"] + RULES["difftap.3"] // 2
+    break_pitch = 2 * (primitives.LICON // 2 + RULES["licon.5a"]) + RULES["difftap.3"]
+    spans = {}
+    for row, start, items in strips:
+        if start % 2 or len(items) % 2 == 0:
+            raise InputError(f"{name}: a strip must start on a column slot and end on a column")
+        end = start + len(items) - 1
+        for other_start, other_end in spans.get(row, []):
+            if start <= other_end and other_start <= end:
+                raise InputError(f"{name}: two strips of the {row} row share slot {max(start, other_start)}")
+        spans.setdefault(row, []).append((start, end))
+    pitch = primitives.contact_pitch(length)
+    xs = []
+    for k in range(max(end for row in spans.values() for _, end in row) + 1):
+        x = first if k == 0 else xs[-1] + pitch // 2 + extra.get(k, 0)
+        if k % 2 and k - 2 in gate_nets and k in gate_nets and gate_nets[k] != gate_nets[k - 2]:
+            x = max(x, xs[k - 2] + router.CONTACT_PITCH)
+        for row in spans.values():
+            if any(start == k for start, _ in row):
+                x = max([x] + [xs[end] + break_pitch for _, end in row if end < k])
+        xs.append(x)
+    return xs
 
-    fets = {}
-    for device, kind, w, l, fingers, nets in devices:
-        fets[device] = primitives.fet(kind, w, l, fingers, first, nets)
-        cell.extend(fets[device].shapes)
-    n, p = fets["MN"], fets["MP"]
 
-    # input: every gate meets a poly bar to the contact under pin A
-    # the contact sits left of the pin centre so that its pad keeps half the poly spacing from the cell edge
-    pin_x = site_centre(sites - 1)
-    contact_x = min(pin_x, cell.width - RULES["poly.2"] // 2 - RULES["licon.8"] - primitives.LICON // 2)
-    contact_y = (NPC_BOTTOM + NPC_TOP) // 2
-    licon, shapes = primitives.poly_contact(contact_x, contact_y)
-    cell.extend(shapes)
-    pad = next(rect for layer, rect in shapes if layer == "poly")
-    cell.add("poly", Rect(n.gates[0].x0, pad.y0, pad.x1, pad.y1))
-    for k in range(max(n.fingers, p.fingers)):
-        x0, x1 = (n.gates[k].x0, n.gates[k].x1) if k < n.fingers else (p.gates[k].x0, p.gates[k].x1)
-        bottom = n.gates[k].y1 if k < n.fingers else pad.y0
-        top = p.gates[k].y0 if k < p.fingers else pad.y1
-        cell.add("poly", Rect(x0, bottom, x1, top))
-    half = max(pin_x - licon.x0, licon.x1 - pin_x, RULES["li.1"] // 2)
-    pin_a = Rect(pin_x - half, primitives.INNER_LI_BOTTOM, pin_x + half, licon.y1 + RULES["li.5"])
-    cell.add("li1", pin_a)
-    signal_pin(cell, "A", pin_a, "INPUT")
+def rail_net(rect):
+    return "VSS" if rect.centre[1] < HEIGHT // 2 else "VDDL"
 
-    # output: the drain columns joined on li1
-    drain_n, drain_p = n.columns[1], p.columns[1]
-    pin_y = Rect(drain_n.li.x0, drain_n.li.y0, drain_n.li.x1, drain_p.li.y1)
-    cell.add("li1", pin_y)
-    signal_pin(cell, "Y", pin_y, "OUTPUT")
 
+def layout(name, sites, devices, strips, pins):
+    """Draw the diffusion strips of a cell from its device list and route it.
+
+    strips holds (row, first slot, items), items alternating contact column nets and device names.  Where the
+    router finds no room for a gate's contact, the gate is moved one grid step further from the columns that
+    block it and the cell is drawn again, up to a fixed number of steps."""
+    extra = {}
+    for _ in range(SPREAD_STEPS):
+        try:
+            return draw(name, sites, devices, strips, pins, extra)
+        except router.ContactRoom as error:
+            xs = slot_positions(name, strips, max(device.length for device in devices.values()), gate_slots(devices, strips), extra)
+            for x, left, right in error.sides:
+                slot = min(range(len(xs)), key=lambda k: abs(xs[k] - x))
+                for side, blocked in ((slot, left), (slot + 1, right)):
+                    if blocked or not (left or right):
+                        extra[side] = extra.get(side, 0) + SPREAD_STEP
+            last = error
+    raise InputError(f"{last}, even with its gates spread")
+
+
+def gate_slots(devices, strips):
+    return {start + 2 * k + 1: devices[device].gate
+            for _, start, items in strips for k, device in enumerate(items[1::2]) if device in devices}
+
+
+def draw(name, sites, devices, strips, pins, extra):
+    cell = frame(name, sites)
+    drawn = [(rail_net(rect), layer, rect) for layer, rect in cell.shapes if layer in ("li1", "met1", "mcon")]
+    xs = slot_positions(name, strips, max(device.length for device in devices.values()), gate_slots(devices, strips), extra)
+    reach = xs[-1] + primitives.LICON // 2 + RULES["licon.5a"] + RULES["difftap.3"] // 2
+    if reach > cell.width:
+        raise InputError(f"{name}: the devices reach {reach} nm, wider than {sites} sites")
+
+    columns, gates, used = [], [], []
+    for row, start, items in strips:
+        nets, names = items[0::2], items[1::2]
+        missing = [device for device in names if device not in devices]
+        if missing:
+            raise InputError(f"{name}: strip names unknown device {missing[0]}")
+        sizes = {(devices[device].kind, devices[device].width, devices[device].length) for device in names}
+        if len(sizes) > 1:
+            raise InputError(f"{name}: devices {', '.join(names)} share a diffusion but differ in kind or size")
+        for index, device in enumerate(names):
+            if sorted(devices[device].ends) != sorted(nets[index:index + 2]):
+                raise InputError(f"{name}: device {device} joins {' and '.join(devices[device].ends)}, "
+                                 f"not the columns {' and '.join(nets[index:index + 2])} beside it")
+        kind, width, length = sizes.pop()
+        fet = primitives.strip(kind, width, length, [xs[start + 2 * k] for k in range(len(nets))], nets,
+                               gate_xs=[xs[start + 2 * k + 1] for k in range(len(names))])
+        cell.extend(fet.shapes)
+        for column in fet.columns:
+            columns.append((column.net, column.x, fet.row))
+            drawn.append((column.net, "li1", column.li))
+            drawn += [(column.net, "licon", licon) for licon in column.licons]
+        gates += [(devices[device].gate, gate) for device, gate in zip(names, fet.gates)]
+        used += names
+    unplaced = sorted(set(devices) - set(used))
+    twice = sorted({device for device in used if used.count(device) > 1})
+    if unplaced or twice:
+        raise InputError(f"{name}: device {(unplaced + twice)[0]} is {'not placed' if unplaced else 'placed twice'}")
+
+    if any(device.kind == LOW_NFET for device in devices.values()):
+        cell.add("lvtn", Rect(0, -EDGE_MARGIN, cell.width, LVTN_TOP))
+    cell.add("npc", Rect(0, NPC_BOTTOM, cell.width, NPC_TOP))
+    result = router.route(name, cell.width, columns, gates, [net for net, _ in pins], drawn)
+    for layer, rect, _ in result.shapes:
+        cell.add(layer, rect)
+    for net, direction in pins:
+        signal_pin(cell, net, result.pins[net], direction)
     body_pins(cell)
+    cell.routing = result
     return cell
 
 
+def inverter(name, n_width, n_fingers, p_width, p_fingers, sites=3):
+    """Inverter with every finger's gate on input A and its drains on output Y."""
+    devices = {}
+    strips = []
+    for row, kind, rail, width, fingers in (("n", LOW_NFET, "VSS", n_width, n_fingers), ("p", LOW_PFET, "VDDL", p_width, p_fingers)):
+        items = [rail]
+        for k in range(fingers):
+            device = f"M{row.upper()}{k}"
+            devices[device] = Device(kind, "A", (rail, "Y"), width)
+            items += [device, "Y" if k % 2 == 0 else rail]
+        strips.append((row, 0, items))
+    return layout(name, sites, devices, strips, [("A", "INPUT"), ("Y", "OUTPUT")])
+
+
 def bu_inv_1():
-    return inverter("bu_inv_1", 420, 2, 420, 2, sites=4)
+    return inverter("bu_inv_1", 420, 2, 420, 2, sites=3)
+
+
+def bu_dec2to4_1():
+    a, b = "A", "B"
+    n, p = 420, 630
+    devices = {
+        "MNI": Device(LOW_NFET, a, ("VSS", "AN"), n),
+        "MPI": Device(LOW_PFET, a, ("VDDL", "AN"), p),
+        "MP0": Device(LOW_PFET, b, ("AN", "D0"), p),
+        "MN0": Device(LOW_NFET, b, ("D0", "VSS"), n),
+        "MN0R": Device(LOW_NFET, a, ("D0", "VSS"), n),
+        "MP2": Device(LOW_PFET, b, (a, "D2"), p),
+        "MN2": Device(LOW_NFET, b, ("D2", "VSS"), n),
+        "MN2R": Device(LOW_NFET, "AN", ("D2", "VSS"), n),
+        "MN1T": Device(LOW_NFET, "AN", (b, "D1"), n),
+        "MP1T": Device(LOW_PFET, a, (b, "D1"), p),
+        "MN1": Device(LOW_NFET, a, ("D1", "VSS"), n),
+        "MN3T": Device(LOW_NFET, a, (b, "D3"), n),
+        "MP3T": Device(LOW_PFET, "AN", (b, "D3"), p),
+        "MN3": Device(LOW_NFET, "AN", ("D3", "VSS"), n),
+    }
+    strips = [
+        ("n", 0, ["AN", "MNI", "VSS", "MN0", "D0", "MN0R", "VSS", "MN2", "D2", "MN2R", "VSS", "MN3", "D3", "MN3T", b,
+                  "MN1T", "D1", "MN1", "VSS"]),
+        ("p", 0, ["VDDL", "MPI", "AN", "MP0", "D0"]),
+        ("p", 6, [a, "MP2", "D2"]),
+        ("p", 10, ["D3", "MP3T", b]),
+        ("p", 16, ["D1", "MP1T", b]),
+    ]
+    pins = [(a, "INPUT"), (b, "INPUT"), ("D0", "OUTPUT"), ("D1", "OUTPUT"), ("D2", "OUTPUT"), ("D3", "OUTPUT")]
+    return layout("bu_dec2to4_1", 18, devices, strips, pins)
 
 
 def bu_tap():
@@ -128,7 +253,7 @@ def bu_tap():
     return cell
 
 
-CELLS = {"bu_inv_1": bu_inv_1, "bu_tap": bu_tap}
+CELLS = {"bu_inv_1": bu_inv_1, "bu_dec2to4_1": bu_dec2to4_1, "bu_tap": bu_tap}
 
 
 def build(name):

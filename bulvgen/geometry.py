@@ -60,6 +60,7 @@ class Drawing:
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     pins: dict = field(default_factory=dict)
+    routing: object = None
 
     def add(self, layer, rect):
         if layer not in LAYERS:

@@ -3,7 +3,8 @@ from dataclasses import dataclass, field
 from bulvgen.errors import InputError
 from bulvgen.geometry import Rect, centred
 from bulvgen.template import (
-    DEVICE_KINDS, GRID, HEIGHT, N_FINGER_MAX, N_ROW_BOTTOM, P_FINGER_MAX, P_ROW_TOP, RAIL_LI_WIDTH, RULES,
+    DEVICE_KINDS, GRID, HEIGHT, N_FINGER_MAX, N_ROW_BOTTOM, N_TRACK, P_FINGER_MAX, P_ROW_TOP, P_TRACK, RAIL_LI_WIDTH,
+    RULES,
 )
 
 LICON = RULES["licon.1"]
@@ -76,22 +77,43 @@ def fet(kind, w, l, fingers, x, nets, rails=("VSS", "VDDL", "VDDH")):
     check_size(kind, w, l, fingers)
     if len(nets) != fingers + 1:
         raise InputError(f"{kind}: {fingers} fingers need {fingers + 1} column nets, got {len(nets)}")
-    if x % GRID:
-        raise InputError(f"{kind}: x = {x} nm is off the {GRID} nm grid")
+    pitch = contact_pitch(l)
+    return strip(kind, w, l, [x + k * pitch for k in range(fingers + 1)], nets, rails)
+
+
+def strip(kind, w, l, xs, nets, rails=("VSS", "VDDL", "VDDH"), gate_xs=None):
+    """A run of gates on one diffusion, with a contact column at each x of xs and a gate between each pair,
+    centred unless gate_xs places it.
+
+    Columns of rail nets reach their rail on li1.  The licons of other columns sit at the far side of the
+    row from the channel, and their li1 reaches the row's own routing track, so the channel stays clear."""
+    check_size(kind, w, l, max(len(xs) - 1, 1))
+    if len(nets) != len(xs) or len(xs) < 2:
+        raise InputError(f"{kind}: {len(xs)} columns with {len(nets)} nets; a strip needs two columns or more and a net for each")
+    for x in xs:
+        if x % GRID:
+            raise InputError(f"{kind}: x = {x} nm is off the {GRID} nm grid")
+    if gate_xs is None:
+        gate_xs = [(left + right) // 2 for left, right in zip(xs, xs[1:])]
+    if len(gate_xs) != len(xs) - 1:
+        raise InputError(f"{kind}: {len(xs)} columns need {len(xs) - 1} gates, got {len(gate_xs)}")
+    least = contact_pitch(l) // 2
+    for left, gate_x, right in zip(xs, gate_xs, xs[1:]):
+        if gate_x - left < least or right - gate_x < least:
+            raise InputError(f"{kind}: gate at {gate_x} nm is closer than {least} nm to the columns at {left} and {right} nm")
     row = DEVICE_KINDS[kind]["type"]
     if row == "n":
         y0, y1 = N_ROW_BOTTOM, N_ROW_BOTTOM + w
     else:
         y0, y1 = P_ROW_TOP - w, P_ROW_TOP
-    pitch = contact_pitch(l)
-    xs = [x + k * pitch for k in range(fingers + 1)]
     edge = LICON // 2 + RULES["licon.5a"]
     diff = Rect(xs[0] - edge, y0, xs[-1] + edge, y1)
     shapes = [("diff", diff)]
 
     gates = []
-    for k in range(fingers):
-        gate_x0 = xs[k] + LICON - LICON // 2 + RULES["licon.11"]
+    for gate_x in gate_xs:
+        gate_x0 = gate_x - l // 2
+        gate_x0 -= gate_x0 % GRID
         gate = Rect(gate_x0, y0 - RULES["poly.8"], gate_x0 + l, y1 + RULES["poly.8"])
         gates.append(gate)
         shapes.append(("poly", gate))
@@ -101,13 +123,23 @@ def fet(kind, w, l, fingers, x, nets, rails=("VSS", "VDDL", "VDDH")):
     li_extra = RULES["li.5"]
     for net, column_x in zip(nets, xs):
         window_bottom, window_top = y0 + enclosure, y1 - enclosure
+        if row == "n":
+            window_top = min(window_top, N_TRACK + MCON // 2 - li_extra)
+        else:
+            window_bottom = max(window_bottom, P_TRACK - MCON // 2 + li_extra)
         if net not in rails:
             window_bottom = max(window_bottom, INNER_LI_BOTTOM + li_extra)
             window_top = min(window_top, INNER_LI_TOP - li_extra)
+        if window_top - window_bottom < LICON:
+            raise InputError(f"{kind}: no room for a licon in a {w} nm finger")
         licons = licon_stack(column_x, window_bottom, window_top)
         li = Rect(column_x - LICON // 2, licons[0].y0 - li_extra, column_x + LICON - LICON // 2, licons[-1].y1 + li_extra)
         if net in rails:
             li = Rect(li.x0, li.y0, li.x1, HEIGHT) if row == "p" else Rect(li.x0, 0, li.x1, li.y1)
+        elif row == "n":
+            li = Rect(li.x0, li.y0, li.x1, max(li.y1, N_TRACK + MCON // 2))
+        else:
+            li = Rect(li.x0, min(li.y0, P_TRACK - MCON // 2), li.x1, li.y1)
         shapes.extend(("licon", licon) for licon in licons)
         shapes.append(("li1", li))
         columns.append(Column(net, column_x, licons, li))
@@ -119,7 +151,7 @@ def fet(kind, w, l, fingers, x, nets, rails=("VSS", "VDDL", "VDDH")):
         enclosure = RULES["lvtn.4b"] if threshold == "lvtn" else RULES["hvtp.4"]
         around = Rect(gates[0].x0, y0, gates[-1].x1, y1).grown(enclosure)
         shapes.append((threshold, around))
-    return Fet(kind, w, l, fingers, row, diff, gates, columns, shapes)
+    return Fet(kind, w, l, len(xs) - 1, row, diff, gates, columns, shapes)
 
 
 def poly_contact(x, y):

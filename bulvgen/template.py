@@ -91,6 +91,11 @@ SITE = "unitbu"
 SHIFTER_SITE = "unitbu2"
 SHIFTER_HEIGHT = 2 * HEIGHT
 RAIL_WIDTH = 480
+
+# horizontal routing tracks, on the met1 grid of the row
+TRACK_YS = tuple(TRACK_PITCH // 2 + k * TRACK_PITCH for k in range(TRACKS))
+N_TRACK = TRACK_YS[1]
+P_TRACK = TRACK_YS[-2]
 RAIL_LI_WIDTH = RULES["li.1"]
 
 # cell edges shared by every row cell; the flipped row above and below meets these

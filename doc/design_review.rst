@@ -35,7 +35,7 @@ Findings of the design review
      - The input capacitance of any pin that feeds a pass device, such as B of both decoders. Through an open transmission gate the pin sees the output load, so a figure taken at the middle load differs from the sign-off tool's figure at the lightest load by more than its tolerance.
      - medium
      - Liberty takes input capacitance at the lightest load, as the tool does. The datasheet also gives the middle-load figure, and the block compares static timing with the extracted simulation.
-     - The arcs capacitance items of both decoders, and the block's comparison of static timing with simulation, are not built yet.
+     - bu_dec2to4_1 is drawn and passes the drawn checks of sign-off, but its arcs capacitance items wait for the characteriser. bu_dec2to4i_1 and the block's comparison of static timing with simulation are not built yet.
    * - 5
      - A level shifter at ss whose pull-up is interrupted by a device driven from the VDDL side. Such a device still conducts with its gate at VDDL, so the input device would have to be impractically wide.
      - medium
@@ -67,7 +67,7 @@ The design review also found that the CI time budget closes on the plan's own fi
 Cases of the second review
 ==========================
 
-Each case was checked with the shortest simulation that shows it, at device level, because the decoder and the shifter are not drawn yet. The decks are ``benches/review/input_energy.sp`` and ``benches/review/input_device.sp``, run by ``benches/review/run`` with ngspice 45, the kit's combined models and gmin at 1e-15 S. Each rule is written into the description of its part in the library reference, section Parts not built yet, and the case stands in ``signoff/pending`` until the part is built and meets it.
+Each case was checked with the shortest simulation that shows it, at device level, because neither the decoder nor the shifter was drawn when the cases were checked. The decks are ``benches/review/input_energy.sp`` and ``benches/review/input_device.sp``, run by ``benches/review/run`` with ngspice 45, the kit's combined models and gmin at 1e-15 S. Each rule is written into the description of its part in the library reference, section Parts not built yet, and the case stands in ``signoff/pending`` until the part is built and meets it.
 
 .. list-table::
    :header-rows: 1

@@ -257,15 +257,58 @@ Cells
    * - bu_inv_1
      - Y = !A
      - A, Y, VDDL, VSS, VPB, VNB
-     - 4
+     - 3
      - MN, ``nfet_01v8_lvt``, two fingers of 0.42 um. MP, ``pfet_01v8``, two fingers of 0.42 um.
+   * - bu_dec2to4_1
+     - D0 = !A&!B, D1 = !A&B, D2 = A&!B, D3 = A&B
+     - A, B, D0, D1, D2, D3, VDDL, VSS, VPB, VNB
+     - 18
+     - 14, nine ``nfet_01v8_lvt`` of 0.42 um and five ``pfet_01v8`` of 0.63 um, see the section bu_dec2to4_1
    * - bu_tap
      - ties the nwell to VDDL and the substrate to VSS
      - VDDL, VSS
      - 2
      - none, one substrate tap and one well tap
 
-Both devices of bu_inv_1 have a length of 0.15 um. Its sizing was chosen by the study in the section Inverter sizing below. A cell with two nfet fingers needs four sites, because a third diffusion column in three sites would sit under pin A.
+Both devices of bu_inv_1 have a length of 0.15 um. Its sizing was chosen by the study in the section Inverter sizing below.
+
+bu_dec2to4_1
+------------
+
+bu_dec2to4_1 is the 14-transistor mixed-logic decoder of the 12T paper's Section 2.1, with the truth table of its Table 2.1, so D1 is high for A = 0 and B = 1. One inverter makes AN from A. D0 and D2 are DVL AND gates controlled by B. A pfet gated by B passes AN to D0 or A to D2, an nfet gated by B pulls the output low, and an nfet gated by A (D0) or AN (D2) restores the low level. D1 and D3 are TGL AND gates in which B propagates through a transmission gate. For D1 its nfet is gated by AN and its pfet by A, and for D3 the other way round. An nfet gated by A (D1) or AN (D3) pulls the output low.
+
+.. list-table:: Devices of bu_dec2to4_1
+   :header-rows: 1
+   :widths: 14 30 14 42
+
+   * - device
+     - kind and width
+     - gate
+     - drain and source
+   * - MNI, MPI
+     - nfet 0.42 um, pfet 0.63 um
+     - A
+     - AN, to VSS and VDDL
+   * - MP0, MN0, MN0R
+     - pfet 0.63 um, nfet 0.42 um, nfet 0.42 um
+     - B, B, A
+     - D0, to AN, VSS and VSS
+   * - MP2, MN2, MN2R
+     - pfet 0.63 um, nfet 0.42 um, nfet 0.42 um
+     - B, B, AN
+     - D2, to A, VSS and VSS
+   * - MN1T, MP1T, MN1
+     - nfet 0.42 um, pfet 0.63 um, nfet 0.42 um
+     - AN, A, A
+     - D1, to B, B and VSS
+   * - MN3T, MP3T, MN3
+     - nfet 0.42 um, pfet 0.63 um, nfet 0.42 um
+     - A, AN, AN
+     - D3, to B, B and VSS
+
+Every device is one finger of the row's widest width. The lvt nfet cannot be narrower than 0.42 um, which is also the n row's finger width. The pfets take the p row's full 0.63 um, because at that width the pfet carries 55.7 nA per micron at tt and 0.552 nA at ss, against 113 and 1.29 nA for the nfet at 0.42 um (section Device currents). The pull-up through a pass pfet is then 0.74 times the pull-down at tt and 0.64 times at ss, while a second finger would cost width that the cell cannot spare.
+
+The cell is 18 sites wide (8.28 um by 2.38 um, 19.706 um2), against the goal of 10 sites. The n devices share one diffusion and the p devices sit in four strips above them. The channel router puts all four outputs on li1 and lifts A, AN and B onto met1 trunks. What limits the width is the single row of poly contacts that the template leaves in the channel. Two contacts of different nets need 500 nm between centres, and a column whose net must cross the channel needs 420 nm from any contact of another net. Most gates of the decoder lie between two such columns, so the placement spreads them until their contacts fit.
 
 Inverter sizing
 ---------------
@@ -291,7 +334,7 @@ Twelve candidates were drawn by the inverter generator, with one or two nfet fin
 
 A first run with 1 ms holds finds the delays at the corner. The measured run then uses ramps of twice the mean delay and holds of twenty times the slower edge, so that its length follows the corner, and it is refused if the output is not within 1% of its rail at the end of each hold.
 
-The candidate whose switching point at ss lies nearest VDDL/2 is chosen, unless its FO4 delay exceeds that of the first sizing by more than 20% at either corner. Switching points within 1 mV of each other are a tie, which goes to the smaller area and then to the lower mean leakage at tt. The figures below were made by ``make inverter-sizing``, which took 88 s of wall time on this machine with four ngspice processes.
+The candidate whose switching point at ss lies nearest VDDL/2 is chosen, unless its FO4 delay exceeds that of the first sizing by more than 20% at either corner. Switching points within 1 mV of each other are a tie, which goes to the smaller area and then to the lower mean leakage at tt. The figures below were made by ``make inverter-sizing``, which took 78 s of wall time on this machine with four ngspice processes.
 
 .. list-table:: Inverter sizing candidates at VDDL 0.5 V
    :header-rows: 1
@@ -309,100 +352,100 @@ The candidate whose switching point at ss lies nearest VDDL/2 is chosen, unless 
      - 3.2844
      - 286.7
      - 269.5
-     - 82.7
-     - 9071.1
-     - 1.639
+     - 72.0
+     - 7852.8
+     - 1.386
      - 0.776
    * - inv_n1x420_p1x525
      - 3.2844
      - 294.1
      - 282.1
-     - 71.6
-     - 6939.1
-     - 1.733
+     - 63.1
+     - 6082.0
+     - 1.484
      - 1.41
    * - inv_n1x420_p1x630
      - 3.2844
      - 297.1
      - 285.2
-     - 68.5
-     - 6590.0
-     - 1.827
+     - 60.7
+     - 5820.7
+     - 1.577
      - 1.82
    * - inv_n1x420_p2x420
      - 3.2844
      - 301.9
      - 279.7
-     - 67.2
-     - 7053.5
-     - 2.056
+     - 63.1
+     - 6595.6
+     - 1.894
      - 1.49
    * - inv_n1x420_p2x525
      - 3.2844
      - 309.4
      - 292.3
-     - 63.4
-     - 5999.9
-     - 2.247
+     - 59.8
+     - 5655.9
+     - 2.087
      - 2.76
    * - inv_n1x420_p2x630
      - 3.2844
      - 312.2
      - 295.3
-     - 64.4
-     - 6039.8
-     - 2.437
+     - 60.8
+     - 5700.9
+     - 2.271
      - 3.59
    * - inv_n2x420_p1x420
-     - 4.3792
+     - 3.2844
      - 271.2
      - 259.2
-     - 95.2
-     - 10598.5
-     - 2.226
+     - 88.3
+     - 9804.5
+     - 2.067
      - 0.832
    * - inv_n2x420_p1x525
-     - 4.3792
+     - 3.2844
      - 278.6
      - 271.8
-     - 77.7
-     - 7495.5
-     - 2.324
+     - 72.5
+     - 6976.4
+     - 2.166
      - 1.46
    * - inv_n2x420_p1x630
-     - 4.3792
+     - 3.2844
      - 281.7
      - 274.9
-     - 71.3
-     - 6853.2
-     - 2.418
+     - 66.8
+     - 6401.5
+     - 2.261
      - 1.88
    * - inv_n2x420_p2x420
-     - 4.3792
+     - 3.2844
      - 286.7
      - 269.5
-     - 66.1
-     - 7119.5
-     - 2.646
+     - 61.8
+     - 6638.9
+     - 2.475
      - 1.55
    * - inv_n2x420_p2x525
-     - 4.3792
+     - 3.2844
      - 294.1
      - 282.1
-     - 57.9
-     - 5518.2
-     - 2.837
+     - 54.5
+     - 5181.2
+     - 2.668
      - 2.81
    * - inv_n2x420_p2x630
-     - 4.3792
+     - 3.2844
      - 297.1
      - 285.2
-     - 56.0
-     - 5305.6
-     - 3.025
+     - 52.8
+     - 4992.7
+     - 2.852
      - 3.65
 
-inv_n2x420_p2x420 is chosen and drawn as bu_inv_1. Three candidates were refused for delay at both corners, among them inv_n2x420_p1x420, whose switching point of 259.2 mV at ss lies nearest VDDL/2, and inv_n1x420_p1x420, which has the chosen cell's switching point in three sites.
+inv_n2x420_p2x420 is chosen and drawn as bu_inv_1. Three candidates were refused for delay, inv_n2x420_p1x420 at both corners and inv_n1x420_p1x420 and inv_n2x420_p1x525 at ss. Among them inv_n2x420_p1x420 has the switching point nearest VDDL/2 at ss, 259.2 mV, and inv_n1x420_p1x420 has the chosen cell's switching point at ss with one finger in each row.
 
 .. list-table:: bu_inv_1 against the first sizing
    :header-rows: 1
@@ -421,29 +464,29 @@ inv_n2x420_p2x420 is chosen and drawn as bu_inv_1. Three candidates were refused
      - 269.5 mV
      - 25.8 mV nearer VDDL/2
    * - FO4 delay at tt
-     - 64.4 ns
-     - 66.1 ns
-     - +2.6%
+     - 60.8 ns
+     - 61.8 ns
+     - +1.6%
    * - FO4 delay at ss
-     - 6.04 us
-     - 7.12 us
-     - +17.9%
+     - 5.70 us
+     - 6.64 us
+     - +16.5%
    * - tphl and tplh at ss
-     - 6.43 and 5.64 us
-     - 5.73 and 8.51 us
-     - −11% and +51%
+     - 6.08 and 5.32 us
+     - 5.39 and 7.89 us
+     - −11% and +48%
    * - energy per cycle at tt
-     - 2.437 fJ
-     - 2.646 fJ
-     - +8.6%
+     - 2.271 fJ
+     - 2.475 fJ
+     - +9.0%
    * - leakage at tt, A low and A high
      - 0.114 and 7.07 pW
      - 0.228 and 2.87 pW
      - ×2 and −59%
    * - area
      - 3.2844 um2
-     - 4.3792 um2
-     - +33%
+     - 3.2844 um2
+     - none
 
 The cells that follow start from the same ratio, equal pull-up and pull-down widths per finger.
 
@@ -459,14 +502,14 @@ bu_tap needs two sites. Both of its tap implants must keep the implant spacing o
      - direction
      - layer
      - meaning
-   * - A
+   * - A, B
      - input
      - li1
-     - logic input, on a site centre
-   * - Y
+     - logic inputs, on site centres
+   * - Y, D0 to D3
      - output
      - li1
-     - logic output, on a site centre
+     - logic outputs, on site centres
    * - VDDL
      - inout, power
      - met1
@@ -485,6 +528,38 @@ bu_tap needs two sites. Both of its tap implants must keep the implant spacing o
      - body of the n devices, tied to VSS by bu_tap
 
 The LEF marks every li1 and met1 shape that is not part of a pin as an obstruction.
+
+Channel router
+==============
+
+Each cell is described by its devices, each with a kind, a gate net, the nets of its two ends and a width, and by its diffusion strips, which list contact column nets and device names left to right on a common grid of slots. Columns sit on even slots and gates on odd ones, and the n and p gates of one slot form one poly strip that must carry one net. The generator checks that every device joins the two columns beside it, places the slots and draws the strips, and the router then connects the terminals.
+
+The channel between the two diffusion rows has three li1 tracks, at y = 0.85, 1.19 and 1.53 um on the met1 grid of the row, chosen so that each keeps the li1 spacing from the contact li1 of both rows. Only the middle track can hold poly contacts, because the licon must keep licon.14 (0.19 um) from both rows' diffusion and lie inside the npc band. The met1 tracks are the five of the row that keep the met1 spacing from both rails.
+
+.. list-table:: Router steps
+   :header-rows: 1
+   :widths: 20 80
+
+   * - step
+     - action
+   * - contacts
+     - Strips of one net that follow each other are joined by a poly bar along the contact track, and each group gets one poly contact. The contact goes where its poly keeps poly.2 from every other strip and its li1 pad keeps 420 nm from every column whose net must cross the channel. Where no place fits, the router reports the gates, the placement moves them 15 nm further from the blocking columns and the cell is drawn again.
+   * - segments
+     - Each net is split at its terminals into two-terminal segments, so that each segment may take its own track.
+   * - constraints
+     - A p column reaching over another net's segment must lie above it, and an n column below it. These edges form the vertical constraint graph.
+   * - cycles
+     - While the graph has a cycle, the net with most poly contacts in the cycle is lifted whole onto met1, because an mcon on each of its pads reaches a met1 trunk with nothing to cross.
+   * - left-edge
+     - Tracks are filled from the top. Segments are taken in order of their left end, and a segment is placed on a track when every segment that must lie above it is already placed and its trunk and branches keep the li1 spacing from all that is drawn.
+   * - met1
+     - Each net that li1 could not finish gets one met1 trunk. Each terminal reaches it by an li1 branch and an mcon, or, where that branch would cross another net, by an mcon on its own li1 and a met1 riser.
+   * - pins
+     - Each pin is an li1 rectangle centred on a site centre, inside its net's li1 where possible and otherwise widening one of its shapes.
+   * - check
+     - Width, least area, spacing between nets, gaps within a net and clearance from the cell's sides are checked on every routed shape before the cell is written.
+
+An unroutable net ends the step with an error that names the cell and the net, and no file is written. A cycle that met1 cannot break, because the channel has no met1 track, names the nets on it.
 
 Build flow
 ==========
@@ -559,7 +634,7 @@ Sign-off
    * - setting
      - value
    * - cells
-     - bu_inv_1 and bu_tap, with their port order
+     - bu_inv_1, bu_dec2to4_1 and bu_tap, with their port order
    * - layout
      - build/gds/CELL.gds
    * - schematic
@@ -575,9 +650,9 @@ Sign-off
    * - rebuilt
      - lef/*.lef against build/lef/*.lef
    * - faults
-     - stale_lef, built by ``tests/faults/stale_lef.sh``, which shortens pin A in the committed bu_inv_1 LEF of a copy and must fail the rebuilt check
+     - stale_lef, built by ``tests/faults/stale_lef.sh``, which shortens pin A in the committed bu_inv_1 LEF of a copy and must fail the rebuilt check. decoder_ab_swap_lvs, the patch ``tests/faults/decoder_ab_swap.patch``, which exchanges A and B in the layout description of bu_dec2to4_1 and must fail the lvs check
 
-The run of ``signoff run signoff/bulvgen.toml`` on this machine ended SIGNOFF OPEN in about 15 s of wall time. Its results are listed below.
+The run of ``signoff run signoff/bulvgen.toml -v`` on this machine ended SIGNOFF OPEN in 25 s of wall time. Its results are listed below.
 
 .. list-table:: Results of the sign-off run
    :header-rows: 1
@@ -597,10 +672,10 @@ The run of ``signoff run signoff/bulvgen.toml`` on this machine ended SIGNOFF OP
      -
    * - lvs
      - pass
-     - figures bu_inv_1.area_um2 = 4.3792 and bu_tap.area_um2 = 2.1896
+     - 2 devices in bu_inv_1 and 14 in bu_dec2to4_1 match their schematics. Figures bu_inv_1.area_um2 = 3.2844, bu_dec2to4_1.area_um2 = 19.706 and bu_tap.area_um2 = 2.1896
    * - pex
      - pass
-     -
+     - wiring of 1.615 fF in bu_inv_1, 9.885 fF in bu_dec2to4_1 and 0.440 fF in bu_tap
    * - lef
      - pass
      -
@@ -612,7 +687,7 @@ The run of ``signoff run signoff/bulvgen.toml`` on this machine ended SIGNOFF OP
      -
    * - faults
      - pass
-     - stale_lef was caught by the rebuilt check
+     - stale_lef was caught by the rebuilt check and decoder_ab_swap_lvs by the lvs check of bu_dec2to4_1
    * - routed
      - open
      - no routed block yet
@@ -642,8 +717,8 @@ Parts not built yet
      - parts
      - waits for
    * - cells
-     - bu_dec2to4_1 and bu_dec2to4i_1, the 14T decoders
-     - the channel router
+     - bu_dec2to4i_1, the inverting 14T decoder
+     - its own issue
    * - cells
      - bu_isolo_1, bu_isolo_2, bu_isohi_1, bu_isohi_2, bu_lsup_1, bu_lsup_4, bu_nor2_1, bu_buf_2, bu_conb_1, bu_fill_1, bu_fill_2
      - release 0.2
@@ -657,7 +732,7 @@ Parts not built yet
      - dec_levels, compare_cmos, lp12, margin, lsup_vddl, lsup_flip, lsup_powerup, iso_float, block16 and the shifter topology study
      - the cells they measure
    * - faults
-     - decoder_ab_swap_lvs, decoder_ab_swap_logic, lsup_output_pullup, lsup_other_pullup, iso_enable_verilog
+     - decoder_ab_swap_logic, lsup_output_pullup, lsup_other_pullup, iso_enable_verilog
      - the cells and views they are planted in
 
 The second design review, recorded in the project's design review table, set three requirements on parts that are not built yet. Each stands in ``signoff/pending`` until its part is built and meets it.

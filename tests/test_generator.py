@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import gdstk
 import pytest
 
@@ -6,7 +8,7 @@ from bulvgen.__main__ import TOOLS, check_tools, main
 from bulvgen.errors import InputError
 from bulvgen.template import SITE_WIDTH
 
-CELL_NAMES = ["bu_inv_1", "bu_tap"]
+CELL_NAMES = ["bu_inv_1", "bu_dec2to4_1", "bu_tap"]
 
 
 def nm(text):
@@ -115,8 +117,29 @@ def test_rail_pins_abut(inverter_lef, name):
 
 
 def test_inverter_size_and_site(inverter_lef):
-    assert inverter_lef["size"] == "1.840 BY 2.380"
+    assert inverter_lef["size"] == "1.380 BY 2.380"
     assert inverter_lef["site"] == "unitbu"
+
+
+@pytest.fixture(scope="module")
+def decoder_lef(built):
+    return parse_macro((built / "lef" / "bu_dec2to4_1.lef").read_text())
+
+
+def test_decoder_size_and_pins(decoder_lef):
+    assert decoder_lef["size"] == "8.280 BY 2.380"
+    assert sorted(decoder_lef["pins"]) == ["A", "B", "D0", "D1", "D2", "D3", "VDDL", "VNB", "VPB", "VSS"]
+    for name in ("A", "B", "D0", "D1", "D2", "D3"):
+        for x0, _, x1, _ in decoder_lef["pins"][name]["layers"]["li1"]:
+            assert ((x0 + x1) // 2 - SITE_WIDTH // 2) % SITE_WIDTH == 0
+
+
+def test_decoder_schematic_counts():
+    text = (Path(__file__).parent.parent / "cells" / "bu_dec2to4_1.spice").read_text()
+    lines = [line.split() for line in text.splitlines() if line.startswith("XM")]
+    assert len(lines) == 14
+    assert sum("nfet" in words[5] for words in lines) == 9
+    assert sum("pfet" in words[5] for words in lines) == 5
 
 
 @pytest.mark.parametrize("name", CELL_NAMES)

@@ -1,6 +1,6 @@
 # bulvgen
 
-bulvgen generates a SKY130 standard-cell library for near-threshold logic on a 0.5 V supply (VDDL) that works beside a 1.8 V domain (VDDH). Every cell is described in Python and drawn with gdstk from the project's own device primitives. The LEF abstracts are written from the same descriptions, and the extracted netlists come from the sign-off tool. The library's central cells will be the 14-transistor mixed-logic 2-4 decoders, with level shifters and isolation cells for the crossing to VDDH. Today it holds the inverter bu_inv_1 and the tap cell bu_tap. The bulvgen library reference describes the template, the cells and the build flow in full.
+bulvgen generates a SKY130 standard-cell library for near-threshold logic on a 0.5 V supply (VDDL) that works beside a 1.8 V domain (VDDH). Every cell is described in Python and drawn with gdstk from the project's own device primitives and wired by its own channel router. The LEF abstracts are written from the same descriptions, and the extracted netlists come from the sign-off tool. The library's central cells will be the 14-transistor mixed-logic 2-4 decoders, with level shifters and isolation cells for the crossing to VDDH. Today it holds the inverter bu_inv_1, the 14-transistor decoder bu_dec2to4_1 and the tap cell bu_tap. The bulvgen library reference describes the template, the cells and the build flow in full.
 
 ## Building and checking
 
