@@ -104,7 +104,7 @@ def layout(name, sites, devices, strips, pins):
     """Draw the diffusion strips of a cell from its device list and route it.
 
     strips holds (row, first slot, items), items alternating contact column nets and device names.  Where the
-    router finds no room for a gate's contact, the gate is moved one grid step further from the columns that
+    router finds no room for a gate's contact, the gate is moved one spread step further from the columns that
     block it and the cell is drawn again, up to a fixed number of steps."""
     extra = {}
     for _ in range(SPREAD_STEPS):

@@ -85,8 +85,8 @@ def strip(kind, w, l, xs, nets, rails=("VSS", "VDDL", "VDDH"), gate_xs=None):
     """A run of gates on one diffusion, with a contact column at each x of xs and a gate between each pair,
     centred unless gate_xs places it.
 
-    Columns of rail nets reach their rail on li1.  The licons of other columns sit at the far side of the
-    row from the channel, and their li1 reaches the row's own routing track, so the channel stays clear."""
+    Columns of rail nets reach their rail on li1.  Every column keeps its licons on the far side of the row's
+    own routing track, and the li1 of other columns reaches that track, so the channel stays clear."""
     check_size(kind, w, l, max(len(xs) - 1, 1))
     if len(nets) != len(xs) or len(xs) < 2:
         raise InputError(f"{kind}: {len(xs)} columns with {len(nets)} nets; a strip needs two columns or more and a net for each")
