@@ -3,10 +3,14 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/bulvgen.toml
 CELLS := $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' $(CONFIG) | tr -d '",')
+PDK ?= sky130A
+TECH_LEF := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+LAYER_MAP := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).map
+BLOCK_SEED := 1
 
-.PHONY: all tools gds lef extract views test check signoff devices inverter-sizing clean
+.PHONY: all tools gds lef extract block views test check signoff devices inverter-sizing clean
 
-all: tools gds lef extract
+all: tools gds lef extract block
 
 $(PY): pyproject.toml
 	$(PYTHON3) -m venv $(VENV)
@@ -24,6 +28,17 @@ lef: $(PY)
 
 extract: gds
 	signoff extract $(CONFIG)
+
+# placed and routed with OpenROAD on the built views, then merged with the cells' GDS
+block: gds lef
+	$(PY) -m bulvgen block-cells
+	mkdir -p build/block
+	TECH_LEF=$(TECH_LEF) CELL_LEFS="build/lef/unitbu.lef $(CELLS:%=build/lef/%.lef)" BLOCK_OUT=build/block \
+	  TAP_PITCH=$$($(PY) -m bulvgen tap-pitch bu_tap) BLOCK_SEED=$(BLOCK_SEED) \
+	  openroad -exit -no_init block/block.tcl > build/block/openroad.log 2>&1 || { tail -20 build/block/openroad.log; exit 1; }
+	klayout -b -r block/merge.py -rd def_file=build/block/6_final.def -rd gds_out=build/block/6_final.gds \
+	  -rd gds_files="$(CELLS:%=build/gds/%.gds)" -rd lef_files="$(TECH_LEF) build/lef/unitbu.lef $(CELLS:%=build/lef/%.lef)" \
+	  -rd layer_map=$(LAYER_MAP)
 
 # copies the built views into the committed folders; CI never runs this
 views: lef

@@ -3,10 +3,10 @@ import shutil
 import sys
 from pathlib import Path
 
-from bulvgen import cells, gds, lef, template
+from bulvgen import block, cells, gds, lef, template
 from bulvgen.errors import InputError
 
-TOOLS = ("ngspice", "magic", "netgen", "klayout", "signoff")
+TOOLS = ("ngspice", "magic", "netgen", "klayout", "openroad", "signoff")
 
 
 def check_tools(names, which=shutil.which):
@@ -26,15 +26,25 @@ def check_taps(tech, tap, drawn):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bulvgen")
-    parser.add_argument("step", choices=("gds", "lef", "tools", "tap-pitch"))
+    parser.add_argument("step", choices=("gds", "lef", "tools", "tap-pitch", "block-cells"))
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     parser.add_argument("--out", default="build", help="build folder")
     parser.add_argument("--kit", default=None, help="process kit under PDK_ROOT (default: $PDK or sky130A)")
+    parser.add_argument("--config", default="signoff/bulvgen.toml", help="sign-off configuration naming the library's cells")
+    parser.add_argument("--netlist", default="block/bu_block.v", help="the block's netlist")
+    parser.add_argument("--script", default="block/block.tcl", help="the block's OpenROAD script")
     args = parser.parse_args(argv)
     try:
         if args.step == "tools":
             check_tools(TOOLS)
             print("tools found: " + ", ".join(TOOLS))
+            return 0
+
+        if args.step == "block-cells":
+            unused = block.unused_cells(args.config, args.netlist, args.script)
+            if unused:
+                raise InputError(f"the block does not use {', '.join(unused)}: add each to {args.netlist} or to the script's inserted cells")
+            print("the block uses every library cell")
             return 0
 
         names = args.cells or list(cells.CELLS)
@@ -49,7 +59,7 @@ def main(argv=None):
             if args.step == "gds":
                 print(gds.write(cell, out / "gds"))
             else:
-                text = lef.library(cell, tap=cell.name == "bu_tap")
+                text = lef.library(cell, cells.CLASSES.get(cell.name, "CORE"))
                 print(lef.write_text(out / "lef" / f"{cell.name}.lef", text))
         if args.step == "lef":
             print(lef.write_text(out / "lef" / "unitbu.lef", lef.sites()))

@@ -42,12 +42,17 @@ def body_pins(cell):
     cell.label("pwell.label", "VNB", site_centre(0), 0)
 
 
-def signal_pin(cell, name, rect, direction):
+def signal_pin(cell, name, rect, direction, metal=()):
+    """Pin marker and label on a site centre.  The LEF pin also takes every li1 and met1 shape of the net in metal,
+    so that a block router may reach the net anywhere and not only at the marker."""
     centre = rect.centre[0]
     if (centre - SITE_WIDTH // 2) % SITE_WIDTH:
         raise InputError(f"{cell.name}: pin {name} at x = {centre} nm is not on a site centre")
     cell.add("li1.pin", rect)
     cell.pin(name, "li1", rect, direction=direction)
+    for layer, shape in dict.fromkeys(metal):
+        if (layer, shape) != ("li1", rect):
+            cell.pin(name, layer, shape, direction=direction)
     cell.label("li1.label", name, centre, rect.centre[1])
 
 
@@ -168,8 +173,10 @@ def draw(name, sites, devices, strips, pins, extra):
     result = router.route(name, cell.width, columns, gates, [net for net, _ in pins], drawn)
     for layer, rect, _ in result.shapes:
         cell.add(layer, rect)
+    metal = drawn + [(net, layer, rect) for layer, rect, net in result.shapes]
     for net, direction in pins:
-        signal_pin(cell, net, result.pins[net], direction)
+        signal_pin(cell, net, result.pins[net], direction,
+                   [(layer, rect) for other, layer, rect in metal if other == net and layer in ("li1", "met1")])
     body_pins(cell)
     cell.routing = result
     return cell
@@ -224,6 +231,36 @@ def bu_dec2to4_1():
     return layout("bu_dec2to4_1", 18, devices, strips, pins)
 
 
+def bu_dec2to4i_1():
+    n, p = 420, 630
+    devices = {
+        "MNI": Device(LOW_NFET, "A", ("VSS", "AN"), n),
+        "MPI": Device(LOW_PFET, "A", ("VDDL", "AN"), p),
+        "MN0T": Device(LOW_NFET, "AN", ("B", "I0"), n),
+        "MP0T": Device(LOW_PFET, "A", ("B", "I0"), p),
+        "MP0": Device(LOW_PFET, "AN", ("VDDL", "I0"), p),
+        "MN2T": Device(LOW_NFET, "A", ("B", "I2"), n),
+        "MP2T": Device(LOW_PFET, "AN", ("B", "I2"), p),
+        "MP2": Device(LOW_PFET, "A", ("VDDL", "I2"), p),
+        "MN1": Device(LOW_NFET, "B", ("A", "I1"), n),
+        "MP1": Device(LOW_PFET, "B", ("VDDL", "I1"), p),
+        "MP1R": Device(LOW_PFET, "AN", ("VDDL", "I1"), p),
+        "MN3": Device(LOW_NFET, "B", ("AN", "I3"), n),
+        "MP3": Device(LOW_PFET, "B", ("VDDL", "I3"), p),
+        "MP3R": Device(LOW_PFET, "A", ("VDDL", "I3"), p),
+    }
+    strips = [
+        ("p", 0, ["AN", "MPI", "VDDL", "MP3", "I3", "MP3R", "VDDL", "MP1", "I1", "MP1R", "VDDL", "MP0", "I0", "MP0T", "B",
+                  "MP2T", "I2", "MP2", "VDDL"]),
+        ("n", 0, ["VSS", "MNI", "AN", "MN3", "I3"]),
+        ("n", 6, ["A", "MN1", "I1"]),
+        ("n", 10, ["I0", "MN0T", "B"]),
+        ("n", 16, ["I2", "MN2T", "B"]),
+    ]
+    pins = [("A", "INPUT"), ("B", "INPUT"), ("I0", "OUTPUT"), ("I1", "OUTPUT"), ("I2", "OUTPUT"), ("I3", "OUTPUT")]
+    return layout("bu_dec2to4i_1", 18, devices, strips, pins)
+
+
 def bu_tap():
     cell = frame("bu_tap", 2, logic=False)
 
@@ -253,7 +290,33 @@ def bu_tap():
     return cell
 
 
-CELLS = {"bu_inv_1": bu_inv_1, "bu_dec2to4_1": bu_dec2to4_1, "bu_tap": bu_tap}
+def fill(name, sites):
+    """Rails, wells and implants with no device, so that a row's nwell and implants stay whole across a gap."""
+    cell = frame(name, sites)
+    body_pins(cell)
+    return cell
+
+
+def bu_fill_1():
+    return fill("bu_fill_1", 1)
+
+
+def bu_fill_2():
+    return fill("bu_fill_2", 2)
+
+
+CELLS = {
+    "bu_inv_1": bu_inv_1,
+    "bu_dec2to4_1": bu_dec2to4_1,
+    "bu_dec2to4i_1": bu_dec2to4i_1,
+    "bu_tap": bu_tap,
+    "bu_fill_1": bu_fill_1,
+    "bu_fill_2": bu_fill_2,
+}
+
+
+# LEF class of the cells that are not logic
+CLASSES = {"bu_tap": "CORE WELLTAP", "bu_fill_1": "CORE SPACER", "bu_fill_2": "CORE SPACER"}
 
 
 def build(name):

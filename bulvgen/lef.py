@@ -16,10 +16,10 @@ def rect_line(rect):
     return f"        RECT {um(rect.x0)} {um(rect.y0)} {um(rect.x1)} {um(rect.y1)} ;"
 
 
-def macro(cell, tap=False):
+def macro(cell, kind="CORE"):
     lines = [
         f"MACRO {cell.name}",
-        "  CLASS CORE WELLTAP ;" if tap else "  CLASS CORE ;",
+        f"  CLASS {kind} ;",
         f"  FOREIGN {cell.name} ;",
         "  ORIGIN 0.000 0.000 ;",
         f"  SIZE {um(cell.width)} BY {um(cell.height)} ;",
@@ -69,8 +69,8 @@ def sites():
     return "\n".join(lines + ["END LIBRARY", ""])
 
 
-def library(cell, tap=False):
-    return "\n".join(header() + macro(cell, tap) + ["END LIBRARY", ""])
+def library(cell, kind="CORE"):
+    return "\n".join(header() + macro(cell, kind) + ["END LIBRARY", ""])
 
 
 def write_text(path, text):

@@ -35,7 +35,7 @@ Findings of the design review
      - The input capacitance of any pin that feeds a pass device, such as B of both decoders. Through an open transmission gate the pin sees the output load, so a figure taken at the middle load differs from the sign-off tool's figure at the lightest load by more than its tolerance.
      - medium
      - Liberty takes input capacitance at the lightest load, as the tool does. The datasheet also gives the middle-load figure, and the block compares static timing with the extracted simulation.
-     - bu_dec2to4_1 is drawn and passes the drawn checks of sign-off, but its arcs capacitance items wait for the characteriser. bu_dec2to4i_1 and the block's comparison of static timing with simulation are not built yet.
+     - bu_dec2to4_1 is drawn and passes the drawn checks of sign-off, but its arcs capacitance items wait for the characteriser. bu_dec2to4i_1 is drawn and passes the same checks, with its arcs items waiting in the same way. The block's comparison of static timing with simulation is not built yet.
    * - 5
      - A level shifter at ss whose pull-up is interrupted by a device driven from the VDDL side. Such a device still conducts with its gate at VDDL, so the input device would have to be impractically wide.
      - medium

@@ -264,11 +264,21 @@ Cells
      - A, B, D0, D1, D2, D3, VDDL, VSS, VPB, VNB
      - 18
      - 14, nine ``nfet_01v8_lvt`` of 0.42 um and five ``pfet_01v8`` of 0.63 um, see the section bu_dec2to4_1
+   * - bu_dec2to4i_1
+     - I0 = A|B, I1 = A|!B, I2 = !A|B, I3 = !A|!B
+     - A, B, I0, I1, I2, I3, VDDL, VSS, VPB, VNB
+     - 18
+     - 14, five ``nfet_01v8_lvt`` of 0.42 um and nine ``pfet_01v8`` of 0.63 um, see the section bu_dec2to4i_1
    * - bu_tap
      - ties the nwell to VDDL and the substrate to VSS
      - VDDL, VSS
      - 2
      - none, one substrate tap and one well tap
+   * - bu_fill_1, bu_fill_2
+     - none
+     - VDDL, VSS, VPB, VNB
+     - 1, 2
+     - none
 
 Both devices of bu_inv_1 have a length of 0.15 um. Its sizing was chosen by the study in the section Inverter sizing below.
 
@@ -492,7 +502,48 @@ The cells that follow start from the same ratio, equal pull-up and pull-down wid
 
 At ss every leakage figure of the study is below 0.002 pW. At gmin 1e-15 S a drain junction reverse-biased by 0.5 V carries 0.5 fA, about the whole A-low figure of a one-finger nfet, so the leakage at ss measures the simulator's conductance floor as much as the devices, and the choice does not use it.
 
+bu_dec2to4i_1
+-------------
+
+bu_dec2to4i_1 is the 14-transistor mixed-logic decoder with inverted outputs, so I1 is low for A = 0 and B = 1. It is the dual of bu_dec2to4_1, with the n and p devices and the rails VSS and VDDL exchanged. One inverter makes AN from A. I0 and I2 are TGL OR gates in which B propagates through a transmission gate. For I0 its nfet is gated by AN and its pfet by A, and for I2 the other way round. A pfet gated by AN (I0) or A (I2) pulls the output high while the transmission gate is off. I1 and I3 are DVL OR gates controlled by B. An nfet gated by B passes A to I1 or AN to I3, a pfet gated by B pulls the output high, and a pfet gated by AN (I1) or A (I3) restores the high level that the nfet passes weakly.
+
+.. list-table:: Devices of bu_dec2to4i_1
+   :header-rows: 1
+   :widths: 14 30 14 42
+
+   * - device
+     - kind and width
+     - gate
+     - drain and source
+   * - MNI, MPI
+     - nfet 0.42 um, pfet 0.63 um
+     - A
+     - AN, to VSS and VDDL
+   * - MN0T, MP0T, MP0
+     - nfet 0.42 um, pfet 0.63 um, pfet 0.63 um
+     - AN, A, AN
+     - I0, to B, B and VDDL
+   * - MN2T, MP2T, MP2
+     - nfet 0.42 um, pfet 0.63 um, pfet 0.63 um
+     - A, AN, A
+     - I2, to B, B and VDDL
+   * - MN1, MP1, MP1R
+     - nfet 0.42 um, pfet 0.63 um, pfet 0.63 um
+     - B, B, AN
+     - I1, to A, VDDL and VDDL
+   * - MN3, MP3, MP3R
+     - nfet 0.42 um, pfet 0.63 um, pfet 0.63 um
+     - B, B, A
+     - I3, to AN, VDDL and VDDL
+
+The devices have the widths of bu_dec2to4_1, for the reasons given there. The cell is also 18 sites wide (8.28 um by 2.38 um, 19.706 um2), against the same goal of 10 sites and for the same reason. Its strips are those of bu_dec2to4_1 with the rows exchanged. The nine pfets share one diffusion and the five nfets sit in four strips below them. The router again puts all four outputs on li1 and lifts A, AN and B onto met1 trunks.
+
+Taps and fills
+--------------
+
 bu_tap needs two sites. Both of its tap implants must keep the implant spacing of nsd.1 (0.38 um) from the implant edge that the logic cells share, and each tap must reach the kit's least tap area (psd.10b) while its licon keeps the end enclosure of licon.7 (0.12 um). A tap one site wide cannot meet all three, so each tap runs along the cell's width and carries its contacts in that direction. Its LEF class is CORE WELLTAP.
+
+bu_fill_1 and bu_fill_2, one and two sites wide, hold the rails, the nwell and both implant bands of the row, and no device. A logic cell's nwell and implants end at its own sides, so a gap in a row would leave the wells of the cells on either side apart, and one of them could lose its tap. The block's placer therefore fills every gap with them. Their LEF class is CORE SPACER.
 
 .. list-table:: Pins
    :header-rows: 1
@@ -504,12 +555,12 @@ bu_tap needs two sites. Both of its tap implants must keep the implant spacing o
      - meaning
    * - A, B
      - input
-     - li1
-     - logic inputs, on site centres
-   * - Y, D0 to D3
+     - li1, and met1 where the net runs on met1
+     - logic inputs
+   * - Y, D0 to D3, I0 to I3
      - output
      - li1
-     - logic outputs, on site centres
+     - logic outputs
    * - VDDL
      - inout, power
      - met1
@@ -527,7 +578,7 @@ bu_tap needs two sites. Both of its tap implants must keep the implant spacing o
      - pwell pin marker
      - body of the n devices, tied to VSS by bu_tap
 
-The LEF marks every li1 and met1 shape that is not part of a pin as an obstruction.
+Each signal pin has its marker and label on one li1 rectangle centred on a site centre. Its LEF pin also holds every other li1 and met1 shape of its net, so that a block router can reach the net anywhere. Input A of both decoders runs on a met1 trunk over its own li1 contact, and a router could not reach that contact past the trunk. The LEF marks every li1 and met1 shape that is not part of a pin as an obstruction.
 
 Channel router
 ==============
@@ -575,7 +626,7 @@ Build flow
    * - tools
      - ``python -m bulvgen tools``
      - the PATH
-     - nothing, and stops if ngspice, Magic, Netgen, KLayout or ``signoff`` is missing
+     - nothing, and stops if ngspice, Magic, Netgen, KLayout, OpenROAD or ``signoff`` is missing
    * - gds
      - ``python -m bulvgen gds CELL ...``
      - cell descriptions, template, Magic tech file
@@ -588,6 +639,10 @@ Build flow
      - ``signoff extract signoff/bulvgen.toml``
      - build/gds, cells/CELL.spice
      - build/extracted/CELL.spice
+   * - block
+     - ``make block``
+     - block/, build/lef, build/gds, the kit's technology LEF and layer map
+     - build/block/6_final.def, .odb and .gds
    * - views
      - ``make views``
      - build/lef
@@ -597,7 +652,7 @@ Build flow
      - all of the above
      - test results, then build/signoff/bulvgen/report.json
 
-``make`` runs tools, gds, lef and extract for the cells that the sign-off configuration lists. ``make check`` runs the same steps, then the tests and then sign-off. The views step is run by hand, never by CI, and every committed view carries a first line that names its generator.
+``make`` runs tools, gds, lef, extract and block for the cells that the sign-off configuration lists. ``make check`` runs the same steps, then the tests and then sign-off. The views step is run by hand, never by CI, and every committed view carries a first line that names its generator.
 
 The gds and lef steps build every requested cell and check the tap pitch against each before any file is written. An unknown cell, a missing ``PDK_ROOT``, a tech file without readable latch-up rules or a drawing error ends the step with exit status 2 and a message that names the cause. Each file is written beside its target and then renamed, so a failed step leaves no partial file.
 
@@ -607,6 +662,88 @@ Taps and latch-up
 The tap pitch is derived from the kit, not typed in. The Magic tech file of the kit states the latch-up rules LU.2 (n diffusion to a p tap) and LU.3 (p diffusion to an n tap) as a distance of 15.0 um, measured from the centre of a tap's licon. The generator reads both distances and keeps the smaller. The pitch between the left edges of two taps is the largest whole number of sites that is not over twice that distance, so a point midway between two taps is still within reach of both.
 
 ``python -m bulvgen tap-pitch`` prints the pitch, which is 29.90 um (65 sites) with the kit in use. Before any cell is written, the generator places it at every site between two taps at that pitch and finds the largest horizontal distance from any point of its diffusion to the nearer tap's contact centre. The step stops if that distance exceeds the latch-up distance or if the cell does not fit between the taps. The horizontal distance decides, because the tech file grows the reach as a square and the vertical offset within a row, less than one row height, is far below the latch-up distance.
+
+Routed block
+============
+
+The block in ``block/`` puts every row cell of the library into placed and routed rows, so that sign-off can judge the cells where a user would put them. Its netlist ``block/bu_block.v`` feeds both decoders from pairs of inverters.
+
+.. list-table:: Instances of bu_block
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - instance
+     - cell
+     - inputs
+     - outputs
+   * - a_first, a_second
+     - bu_inv_1
+     - port a, then a_n
+     - a_n, then a_in
+   * - b_first, b_second
+     - bu_inv_1
+     - port b, then b_n
+     - b_n, then b_in
+   * - low
+     - bu_dec2to4_1
+     - a_in, b_in
+     - ports d0 to d3
+   * - high
+     - bu_dec2to4i_1
+     - a_in, b_in
+     - ports i0 to i3
+
+``make block`` first runs ``python -m bulvgen block-cells``, which stops the build when a cell of the sign-off configuration is neither in the netlist nor inserted by the script, or when the netlist names a cell that the library does not list. OpenROAD then runs ``block/block.tcl`` and KLayout runs ``block/merge.py``.
+
+.. list-table:: Steps of the block script
+   :header-rows: 1
+   :widths: 20 80
+
+   * - step
+     - setting
+   * - read
+     - the kit's sky130_fd_sc_hd technology LEF for layers and vias, the project's built LEF and the netlist
+   * - floorplan
+     - four rows of 40 sites on ``unitbu``, with ``unitbu2`` declared as an additional site for the shifters to come, and a margin of 6 sites and one row around the core
+   * - tracks
+     - li1 on the site centres, met1 on a 0.34 um pitch in both directions, on which the cells' own met1 lies, and met2 to met5 as in the kit's sky130_fd_sc_hd platform
+   * - taps
+     - ``tapcell`` with bu_tap as both tap and end cap, at half the template's tap pitch
+   * - supply
+     - VPB joined to VDDL and VNB to VSS, met1 followpins of 0.48 um on the cells' rails, met4 straps of 1.6 um at a pitch of 9.2 um, and the block's VDDL and VSS pins on met4
+   * - placement
+     - pins on met2 and met3, global placement at a target density of 0.6, legalisation, then bu_fill_2 and bu_fill_1 in every gap
+   * - routing
+     - global and detailed routing on met1 to met3, with the detailed router's seed fixed at 1
+   * - merge
+     - KLayout reads the DEF with the kit's LEF/DEF layer map and takes each cell from its built GDS. The script stops if any cell of the result differs from its GDS in any layer's shape count
+
+The tap pitch comes from the section Taps and latch-up. OpenROAD's ``tapcell`` staggers alternate rows by its distance and repeats taps in a row at twice it, so the script passes half the template's pitch, 14.95 um. OpenROAD rounds this down to 32 sites, so taps stand 64 sites (29.44 um) apart within a row, one site closer than the template's pitch. The stagger leaves the first tap of a row up to 29.44 um from the row's start, so bu_tap also closes both ends of every row. In this block each row has a tap at both ends, 17.48 um apart, and rows 0, 2 and 3 have a third 14.72 um from the left end.
+
+The figures below come from the run of ``make block`` whose GDS the sign-off run of the section Sign-off judged. Two runs of the OpenROAD script with the same seed wrote the same DEF.
+
+.. list-table:: Results of the block run
+   :header-rows: 1
+   :widths: 40 60
+
+   * - figure
+     - value
+   * - die
+     - 23.92 um by 14.28 um, 341.6 um2
+   * - core
+     - 18.40 um by 9.52 um, 175.2 um2
+   * - instances
+     - 6 logic cells, 11 bu_tap and 46 fill cells
+   * - utilisation of the core
+     - 30.0% by the logic cells (52.55 um2), 43.8% with the taps
+   * - wire length, as OpenROAD reports it
+     - 96 um, 24 um on met1 and 71 um on met2
+   * - violations after detailed routing
+     - 0
+   * - wall time
+     - 6.5 s for the OpenROAD script; 43 s for ``make block``, which also draws every cell twice for the gds and lef steps
+
+Sign-off's routed check passed on this block. Each row cell in the GDS is the one now drawn, the kit's KLayout deck and Magic's full rules find no violation, and LVS of the flattened block matches 36 devices. The block's timing, antennas and density are not judged, and the block is not simulated.
 
 Sign-off
 ========
@@ -634,7 +771,7 @@ Sign-off
    * - setting
      - value
    * - cells
-     - bu_inv_1, bu_dec2to4_1 and bu_tap, with their port order
+     - bu_inv_1, bu_dec2to4_1, bu_dec2to4i_1, bu_tap, bu_fill_1 and bu_fill_2, with their port order
    * - layout
      - build/gds/CELL.gds
    * - schematic
@@ -647,12 +784,14 @@ Sign-off
      - VDDL and VPB on the corner's supply, VNB at 0, VDDH on the corner's high supply
    * - simulator options
      - ``gmin=1e-15``, a thousand times below ngspice's default. Its floor is still near the whole leakage of a small cell at ss (see Inverter sizing)
+   * - routed
+     - build/block/6_final.odb and build/block/6_final.gds from ``make block``
    * - rebuilt
      - lef/*.lef against build/lef/*.lef
    * - faults
      - stale_lef, built by ``tests/faults/stale_lef.sh``, which shortens pin A in the committed bu_inv_1 LEF of a copy and must fail the rebuilt check. decoder_ab_swap_lvs, the patch ``tests/faults/decoder_ab_swap.patch``, which exchanges A and B in the layout description of bu_dec2to4_1 and must fail the lvs check
 
-The run of ``signoff run signoff/bulvgen.toml -v`` on this machine ended SIGNOFF OPEN in 25 s of wall time. Its results are listed below.
+The run of ``signoff run signoff/bulvgen.toml`` on this machine, after ``make``, ended SIGNOFF OPEN in 36 s of wall time. Its results are listed below.
 
 .. list-table:: Results of the sign-off run
    :header-rows: 1
@@ -672,10 +811,10 @@ The run of ``signoff run signoff/bulvgen.toml -v`` on this machine ended SIGNOFF
      -
    * - lvs
      - pass
-     - 2 devices in bu_inv_1 and 14 in bu_dec2to4_1 match their schematics. Figures bu_inv_1.area_um2 = 3.2844, bu_dec2to4_1.area_um2 = 19.706 and bu_tap.area_um2 = 2.1896
+     - 2 devices in bu_inv_1 and 14 in each decoder match their schematics, and the tap and fill cells match with no device. Figures bu_inv_1.area_um2 = 3.2844, bu_dec2to4_1.area_um2 = bu_dec2to4i_1.area_um2 = 19.706, bu_tap.area_um2 = bu_fill_2.area_um2 = 2.1896 and bu_fill_1.area_um2 = 1.0948
    * - pex
      - pass
-     - wiring of 1.615 fF in bu_inv_1, 9.885 fF in bu_dec2to4_1 and 0.440 fF in bu_tap
+     - wiring of 1.615 fF in bu_inv_1, 9.885 fF in bu_dec2to4_1, 9.956 fF in bu_dec2to4i_1, 0.440 fF in bu_tap, 0.398 fF in bu_fill_1 and 0.623 fF in bu_fill_2
    * - lef
      - pass
      -
@@ -689,8 +828,8 @@ The run of ``signoff run signoff/bulvgen.toml -v`` on this machine ended SIGNOFF
      - pass
      - stale_lef was caught by the rebuilt check and decoder_ab_swap_lvs by the lvs check of bu_dec2to4_1
    * - routed
-     - open
-     - no routed block yet
+     - pass
+     - see the section Routed block
    * - logic
      - open
      - no Liberty or Verilog yet
@@ -704,7 +843,7 @@ The run of ``signoff run signoff/bulvgen.toml -v`` on this machine ended SIGNOFF
      - open
      - the benches of the specification's rows are not built yet
 
-Every open check is listed in ``signoff/pending``, a row for each key. Rows that begin with ``bulvgen:`` name items of the sign-off run. Rows that begin with ``library:`` are the project's own and name each cell, view, bench, fault and review case that is not built yet, and each shortcoming of the sign-off tool with the project's own check that stands in for it. A row under which nothing fails any longer must be removed. LVS does not judge a tap's ties to the wells inside the tap cell itself. The routed check compares the body of each transistor in the block, so bu_tap's ties are judged only once the routed block exists.
+Every open check is listed in ``signoff/pending``, a row for each key. Rows that begin with ``bulvgen:`` name items of the sign-off run. Rows that begin with ``library:`` are the project's own and name each cell, view, bench, fault and review case that is not built yet, and each shortcoming of the sign-off tool with the project's own check that stands in for it. A row under which nothing fails any longer must be removed. LVS does not judge a tap's ties to the wells inside the tap cell itself. The routed check compares the body of each transistor in the block, so bu_tap's ties are judged there.
 
 Parts not built yet
 ===================
@@ -717,17 +856,14 @@ Parts not built yet
      - parts
      - waits for
    * - cells
-     - bu_dec2to4i_1, the inverting 14T decoder
-     - its own issue
-   * - cells
-     - bu_isolo_1, bu_isolo_2, bu_isohi_1, bu_isohi_2, bu_lsup_1, bu_lsup_4, bu_nor2_1, bu_buf_2, bu_conb_1, bu_fill_1, bu_fill_2
+     - bu_isolo_1, bu_isolo_2, bu_isohi_1, bu_isohi_2, bu_lsup_1, bu_lsup_4, bu_nor2_1, bu_buf_2, bu_conb_1
      - release 0.2
    * - views
      - Liberty at tt and ss, Verilog models
      - the characteriser and the Verilog writer
    * - block
-     - the routed OpenROAD block on ``unitbu``
-     - the second decoder
+     - the 4-16 decoder, with the shifters in their own region on ``unitbu2``
+     - the shifters, the isolation cells, bu_nor2_1 and bu_buf_2
    * - benches
      - dec_levels, compare_cmos, lp12, margin, lsup_vddl, lsup_flip, lsup_powerup, iso_float, block16 and the shifter topology study
      - the cells they measure

@@ -8,7 +8,7 @@ from bulvgen.__main__ import TOOLS, check_tools, main
 from bulvgen.errors import InputError
 from bulvgen.template import SITE_WIDTH
 
-CELL_NAMES = ["bu_inv_1", "bu_dec2to4_1", "bu_tap"]
+CELL_NAMES = ["bu_inv_1", "bu_dec2to4_1", "bu_dec2to4i_1", "bu_tap", "bu_fill_1", "bu_fill_2"]
 
 
 def nm(text):
@@ -100,13 +100,28 @@ def test_missing_ngspice():
         check_tools(TOOLS, which=which)
 
 
+def on_site_centre(rect):
+    x0, _, x1, _ = rect
+    return (x0 + x1) % 2 == 0 and ((x0 + x1) // 2 - SITE_WIDTH // 2) % SITE_WIDTH == 0
+
+
 @pytest.mark.parametrize("name", ["A", "Y"])
 def test_signal_pins_on_site_centres(inverter_lef, name):
     pin = inverter_lef["pins"][name]
-    assert list(pin["layers"]) == ["li1"]
-    for x0, y0, x1, y1 in pin["layers"]["li1"]:
-        assert (x0 + x1) % 2 == 0
-        assert ((x0 + x1) // 2 - SITE_WIDTH // 2) % SITE_WIDTH == 0
+    assert set(pin["layers"]) <= {"li1", "met1"}
+    assert on_site_centre(pin["layers"]["li1"][0])
+
+
+@pytest.mark.parametrize("name", ["bu_inv_1", "bu_dec2to4_1", "bu_dec2to4i_1"])
+def test_signal_pins_hold_their_net_metal(built, name):
+    macro = parse_macro((built / "lef" / f"{name}.lef").read_text())
+    routing = cells.build(name).routing
+    for pin, rect in routing.pins.items():
+        shapes = macro["pins"][pin]["layers"]
+        drawn = [(layer, (r.x0, r.y0, r.x1, r.y1)) for layer, r, net in routing.shapes if net == pin and layer in ("li1", "met1")]
+        assert drawn
+        for layer, box in drawn:
+            assert box in shapes[layer]
 
 
 @pytest.mark.parametrize("name", ["VDDL", "VSS"])
@@ -130,16 +145,34 @@ def test_decoder_size_and_pins(decoder_lef):
     assert decoder_lef["size"] == "8.280 BY 2.380"
     assert sorted(decoder_lef["pins"]) == ["A", "B", "D0", "D1", "D2", "D3", "VDDL", "VNB", "VPB", "VSS"]
     for name in ("A", "B", "D0", "D1", "D2", "D3"):
-        for x0, _, x1, _ in decoder_lef["pins"][name]["layers"]["li1"]:
-            assert ((x0 + x1) // 2 - SITE_WIDTH // 2) % SITE_WIDTH == 0
+        assert on_site_centre(decoder_lef["pins"][name]["layers"]["li1"][0])
 
 
-def test_decoder_schematic_counts():
-    text = (Path(__file__).parent.parent / "cells" / "bu_dec2to4_1.spice").read_text()
+def test_inverted_decoder_size_and_pins(built):
+    macro = parse_macro((built / "lef" / "bu_dec2to4i_1.lef").read_text())
+    assert macro["size"] == "8.280 BY 2.380"
+    assert sorted(macro["pins"]) == ["A", "B", "I0", "I1", "I2", "I3", "VDDL", "VNB", "VPB", "VSS"]
+    for name in ("A", "B", "I0", "I1", "I2", "I3"):
+        assert on_site_centre(macro["pins"][name]["layers"]["li1"][0])
+
+
+@pytest.mark.parametrize("name, sites", [("bu_fill_1", 1), ("bu_fill_2", 2)])
+def test_fill_cells(built, name, sites):
+    text = (built / "lef" / f"{name}.lef").read_text()
+    macro = parse_macro(text)
+    assert "CLASS CORE SPACER ;" in text
+    assert macro["size"] == f"{sites * SITE_WIDTH / 1000:.3f} BY 2.380"
+    assert sorted(macro["pins"]) == ["VDDL", "VNB", "VPB", "VSS"]
+    assert not cells.build(name).on("diff")
+
+
+@pytest.mark.parametrize("name, nfets, pfets", [("bu_dec2to4_1", 9, 5), ("bu_dec2to4i_1", 5, 9)])
+def test_decoder_schematic_counts(name, nfets, pfets):
+    text = (Path(__file__).parent.parent / "cells" / f"{name}.spice").read_text()
     lines = [line.split() for line in text.splitlines() if line.startswith("XM")]
     assert len(lines) == 14
-    assert sum("nfet" in words[5] for words in lines) == 9
-    assert sum("pfet" in words[5] for words in lines) == 5
+    assert sum("nfet" in words[5] for words in lines) == nfets
+    assert sum("pfet" in words[5] for words in lines) == pfets
 
 
 @pytest.mark.parametrize("name", CELL_NAMES)

@@ -1,0 +1,3 @@
+* bu_fill_1: rails and wells with no device
+.subckt bu_fill_1 VDDL VSS VPB VNB
+.ends

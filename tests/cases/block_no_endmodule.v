@@ -1,0 +1,4 @@
+module bu_block (a, y);
+  input a;
+  output y;
+  bu_inv_1 first (.A(a), .Y(y));

@@ -1,0 +1,3 @@
+read_lef tech.lef
+tapcell -distance 14.95
+global_placement

@@ -1,12 +1,13 @@
 # bulvgen
 
-bulvgen generates a SKY130 standard-cell library for near-threshold logic on a 0.5 V supply (VDDL) that works beside a 1.8 V domain (VDDH). Every cell is described in Python and drawn with gdstk from the project's own device primitives and wired by its own channel router. The LEF abstracts are written from the same descriptions, and the extracted netlists come from the sign-off tool. The library's central cells will be the 14-transistor mixed-logic 2-4 decoders, with level shifters and isolation cells for the crossing to VDDH. Today it holds the inverter bu_inv_1, the 14-transistor decoder bu_dec2to4_1 and the tap cell bu_tap. The bulvgen library reference describes the template, the cells and the build flow in full.
+bulvgen generates a SKY130 standard-cell library for near-threshold logic on a 0.5 V supply (VDDL) that works beside a 1.8 V domain (VDDH). Every cell is described in Python and drawn with gdstk from the project's own device primitives and wired by its own channel router. The LEF abstracts are written from the same descriptions, and the extracted netlists come from the sign-off tool. The library's central cells will be the 14-transistor mixed-logic 2-4 decoders, with level shifters and isolation cells for the crossing to VDDH. Today it holds the inverter bu_inv_1, the 14-transistor decoders bu_dec2to4_1 and bu_dec2to4i_1, the tap cell bu_tap and the fill cells bu_fill_1 and bu_fill_2. A small block of these cells is placed and routed with OpenROAD, so that sign-off can judge the cells in a real row. The bulvgen library reference describes the template, the cells, the block and the build flow in full.
 
 ## Building and checking
 
 | command | what it does |
 |---|---|
-| `make` | builds the library under build/: the GDS of every cell, the LEF abstracts and the extracted netlists |
+| `make` | builds the library under build/: the GDS of every cell, the LEF abstracts, the extracted netlists and the routed block |
+| `make block` | places and routes the block of block/ with OpenROAD and merges the cells' GDS into it, in build/block |
 | `make check` | builds the library, runs the tests and then runs sign-off with `signoff run signoff/bulvgen.toml` |
 | `make views` | copies the built views into the committed folders (lef/ today) |
 | `make devices` | runs the device current bench at tt and ss and prints the table that the library reference quotes |
@@ -25,11 +26,12 @@ The library is signed off only when the last line of the sign-off run reads SIGN
 | gdstk, from PyPI | writing GDS, installed by `make` at the version pinned in pyproject.toml |
 | Magic | extraction, and the kit's full DRC rules |
 | Netgen | LVS |
-| KLayout | the kit's DRC deck |
+| KLayout | the kit's DRC deck, and merging the cells' GDS into the routed block |
+| OpenROAD | placing and routing the block |
 | ngspice | every simulation |
 | `signoff` | the project's sign-off tool, which comes with the machine |
 
-`PDK_ROOT` must name the folder that holds the process kits. The generator reads the latch-up rules from the Magic tech file of the kit sky130A in that folder.
+`PDK_ROOT` must name the folder that holds the process kits. The generator reads the latch-up rules from the Magic tech file of the kit sky130A in that folder, and the block takes the technology LEF of sky130_fd_sc_hd and KLayout's LEF/DEF layer map from the same kit.
 
 ## Where things live
 
@@ -38,6 +40,7 @@ The library is signed off only when the last line of the sign-off run reads SIGN
 | bulvgen/ | the generator, with its template, device primitives, cell descriptions and GDS and LEF writers |
 | cells/ | the hand-written schematic of each cell |
 | lef/ | the committed LEF views |
+| block/ | the block's netlist, its OpenROAD script and the KLayout script that merges its GDS |
 | benches/ | SPICE decks and the scripts that run them: the device currents, the inverter sizing study, and the device-level decks of the second review's cases in benches/review |
 | signoff/ | the sign-off configuration, the locked specification limits and the pending list |
 | tests/ | the tests, with planted faults in tests/faults/ |
