@@ -718,7 +718,7 @@ The block in ``block/`` puts every row cell of the library into placed and route
    * - merge
      - KLayout reads the DEF with the kit's LEF/DEF layer map and takes each cell from its built GDS. The script stops if any cell of the result differs from its GDS in any layer's shape count
 
-The tap pitch comes from the section Taps and latch-up. OpenROAD's ``tapcell`` staggers alternate rows by its distance and repeats taps in a row at twice it, so the script passes half the template's pitch, 14.95 um. OpenROAD rounds this down to 32 sites, so taps stand 64 sites (29.44 um) apart within a row, one site closer than the template's pitch. The stagger leaves the first tap of a row up to 29.44 um from the row's start, so bu_tap also closes both ends of every row. In this block each row has a tap at both ends, 17.48 um apart, and rows 0, 2 and 3 have a third 14.72 um from the left end.
+The tap pitch comes from the section Taps and latch-up. OpenROAD's ``tapcell`` staggers alternate rows by its distance and repeats taps in a row at twice it, so the script passes half the template's pitch, 14.95 um. OpenROAD rounds this down to 32 sites, so taps stand 64 sites (29.44 um) apart within a row, one site closer than the template's pitch. The stagger leaves the first tap of a row up to 29.44 um from the row's start, so bu_tap also closes both ends of every row. In this block each row has a tap at both ends, 17.48 um apart. Counting rows from 0 at the bottom, rows 0, 2 and 3 have a third tap 14.72 um from the left end.
 
 The figures below come from the run of ``make block`` whose GDS the sign-off run of the section Sign-off judged. Two runs of the OpenROAD script with the same seed wrote the same DEF.
 
@@ -741,7 +741,7 @@ The figures below come from the run of ``make block`` whose GDS the sign-off run
    * - violations after detailed routing
      - 0
    * - wall time
-     - 6.5 s for the OpenROAD script; 43 s for ``make block``, which also draws every cell twice for the gds and lef steps
+     - 6.5 s for the OpenROAD script, and 43 s for ``make block``, whose gds and lef steps each draw every cell again
 
 Sign-off's routed check passed on this block. Each row cell in the GDS is the one now drawn, the kit's KLayout deck and Magic's full rules find no violation, and LVS of the flattened block matches 36 devices. The block's timing, antennas and density are not judged, and the block is not simulated.
 
