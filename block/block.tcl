@@ -55,6 +55,12 @@ check_placement -verbose
 set_routing_layers -signal met1-met3
 global_route
 detailed_route -or_seed $::env(BLOCK_SEED) -output_drc $out/route_drc.rpt -verbose 1
+if {[file size $out/route_drc.rpt] > 0} {
+  error "detailed routing left violations, listed in $out/route_drc.rpt"
+}
+if {![design_is_routed]} {
+  error "detailed routing left nets unrouted"
+}
 
 write_def $out/6_final.def
 write_db $out/6_final.odb

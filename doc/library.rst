@@ -714,7 +714,7 @@ The block in ``block/`` puts every row cell of the library into placed and route
    * - placement
      - pins on met2 and met3, global placement at a target density of 0.6, legalisation, then bu_fill_2 and bu_fill_1 in every gap
    * - routing
-     - global and detailed routing on met1 to met3, with the detailed router's seed fixed at 1
+     - global and detailed routing on met1 to met3, with the detailed router's seed fixed at 1. The script stops if detailed routing leaves any violation or unrouted net
    * - merge
      - KLayout reads the DEF with the kit's LEF/DEF layer map and takes each cell from its built GDS. The script stops if any cell of the result differs from its GDS in any layer's shape count
 
