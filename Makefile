@@ -8,9 +8,9 @@ TECH_LEF := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd_
 LAYER_MAP := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).map
 BLOCK_SEED := 1
 
-.PHONY: all tools gds lef extract block views test check signoff devices inverter-sizing clean
+.PHONY: all tools gds lef extract lib verilog block views test check signoff devices inverter-sizing clean
 
-all: tools gds lef extract block
+all: tools gds lef extract lib verilog block
 
 $(PY): pyproject.toml
 	$(PYTHON3) -m venv $(VENV)
@@ -29,6 +29,14 @@ lef: $(PY)
 extract: gds
 	signoff extract $(CONFIG)
 
+# one job per cell and corner, one worker per core
+lib: extract lef
+	$(PY) -m bulvgen liberty
+
+# specify delays from the typical corner's Liberty
+verilog: lib
+	$(PY) -m bulvgen verilog
+
 # placed and routed with OpenROAD on the built views, then merged with the cells' GDS
 block: gds lef
 	$(PY) -m bulvgen block-cells
@@ -41,9 +49,11 @@ block: gds lef
 	  -rd layer_map=$(LAYER_MAP)
 
 # copies the built views into the committed folders; CI never runs this
-views: lef
-	mkdir -p lef
+views: lef lib verilog
+	mkdir -p lef verilog
 	cp build/lef/*.lef lef/
+	for corner in build/lib/*/; do mkdir -p lib/$$(basename $$corner) && cp $$corner*.lib lib/$$(basename $$corner)/; done
+	cp build/verilog/*.v verilog/
 
 test: $(PY)
 	$(PY) -m pytest -q

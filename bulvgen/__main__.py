@@ -3,7 +3,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from bulvgen import block, cells, gds, lef, template
+from bulvgen import block, cells, characterise, gds, lef, liberty, template, verilog
 from bulvgen.errors import InputError
 
 TOOLS = ("ngspice", "magic", "netgen", "klayout", "openroad", "signoff")
@@ -26,13 +26,15 @@ def check_taps(tech, tap, drawn):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bulvgen")
-    parser.add_argument("step", choices=("gds", "lef", "tools", "tap-pitch", "block-cells"))
+    parser.add_argument("step", choices=("gds", "lef", "liberty", "verilog", "tools", "tap-pitch", "block-cells"))
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     parser.add_argument("--out", default="build", help="build folder")
     parser.add_argument("--kit", default=None, help="process kit under PDK_ROOT (default: $PDK or sky130A)")
     parser.add_argument("--config", default="signoff/bulvgen.toml", help="sign-off configuration naming the library's cells")
     parser.add_argument("--netlist", default="block/bu_block.v", help="the block's netlist")
     parser.add_argument("--script", default="block/block.tcl", help="the block's OpenROAD script")
+    parser.add_argument("--corner", action="append", help="corner to characterise (default: every locked corner)")
+    parser.add_argument("--jobs", type=int, default=None, help="characterisation workers (default: one per core)")
     args = parser.parse_args(argv)
     try:
         if args.step == "tools":
@@ -45,6 +47,26 @@ def main(argv=None):
             if unused:
                 raise InputError(f"the block does not use {', '.join(unused)}: add each to {args.netlist} or to the script's inserted cells")
             print("the block uses every library cell")
+            return 0
+
+        out = Path(args.out)
+        if args.step == "liberty":
+            names = args.cells or list(cells.FUNCTIONS)
+            without = [name for name in names if name not in cells.FUNCTIONS]
+            if without:
+                raise InputError(f"{', '.join(without)} {'has' if len(without) == 1 else 'have'} no logic, so no Liberty")
+            characterise.characterise_all(names, cells.FUNCTIONS, out, args.corner, args.jobs)
+            return 0
+
+        if args.step == "verilog":
+            typical = characterise.typical()
+            for name in args.cells or list(cells.CELLS):
+                if name in cells.FUNCTIONS:
+                    text = verilog.model(name, cells.FUNCTIONS[name], out / "lib" / typical / f"{name}.lib")
+                else:
+                    ports = characterise.ports(out / "extracted" / f"{name}.spice", name)
+                    text = verilog.stub(name, ports)
+                print(liberty.write(out / "verilog" / f"{name}.v", text))
             return 0
 
         names = args.cells or list(cells.CELLS)

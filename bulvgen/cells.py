@@ -319,6 +319,14 @@ CELLS = {
 CLASSES = {"bu_tap": "CORE WELLTAP", "bu_fill_1": "CORE SPACER", "bu_fill_2": "CORE SPACER"}
 
 
+# output functions in Liberty syntax; cells without logic have none
+FUNCTIONS = {
+    "bu_inv_1": {"Y": "!A"},
+    "bu_dec2to4_1": {"D0": "!A&!B", "D1": "!A&B", "D2": "A&!B", "D3": "A&B"},
+    "bu_dec2to4i_1": {"I0": "A|B", "I1": "A|!B", "I2": "!A|B", "I3": "!A|!B"},
+}
+
+
 def build(name):
     if name not in CELLS:
         raise InputError(f"unknown cell {name!r}; the library has {', '.join(sorted(CELLS))}")

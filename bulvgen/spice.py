@@ -38,8 +38,10 @@ def header(corner, gmin="1e-15"):
     ])
 
 
-def run(deck, folder, name="deck"):
-    """Run one deck in batch mode in its own folder with one thread, and return what ngspice printed."""
+def run(deck, folder, name="deck", scan=True):
+    """Run one deck in batch mode in its own folder with one thread, and return what ngspice printed.
+
+    With scan false the caller reads the output for errors itself, so that it can name the point that failed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
@@ -51,7 +53,7 @@ def run(deck, folder, name="deck"):
     (folder / f"{name}.log").write_text(output)
     if result.returncode != 0:
         raise SimulationError(f"{path}: ngspice exited with status {result.returncode}; see {name}.log")
-    for line in output.splitlines():
+    for line in output.splitlines() if scan else ():
         if re.match(r"\s*(Error|ERROR)\b", line) or "could not find a valid modelname" in line:
             raise SimulationError(f"{path}: {line.strip()}")
     return output

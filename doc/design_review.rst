@@ -25,17 +25,17 @@ Findings of the design review
      - Every CI run. The view generators wrote into the committed folders, so CI replaced the committed views, and a rebuilt entry could only name the same files on both sides, which the sign-off tool refuses. A stale committed view could never be caught.
      - high
      - Generators write only under build/. ``make views`` alone copies views into the committed folders, and CI never runs it. The rebuilt entry pairs each committed folder with its copy under build/.
-     - The rebuilt check of the sign-off run, and the planted fault ``tests/faults/stale_lef.sh``, which edits the committed bu_inv_1 LEF in a copy and must fail that check. The same pairing for Liberty and Verilog is not built yet, because those views do not exist.
+     - The rebuilt check of the sign-off run, which pairs lef/, lib/tt/, lib/ss/ and verilog/ with their copies under build/, and the planted fault ``tests/faults/stale_lef.sh``, which edits the committed bu_inv_1 LEF in a copy and must fail that check. No fault edits a committed Liberty or Verilog file yet.
    * - 3
      - Leakage of any cell at ss. The simulator's default conductance floor adds a junction current about fifty times the true off current, so leakage figures and the floating-input bench would measure the simulator rather than the cell.
      - medium
-     - Every simulation, the characteriser's included, uses the gmin of the ``[spice]`` options of the sign-off configuration, a thousand times below the default. The plan's device table was taken again at a still lower floor.
-     - The ``gmin`` entry of the ``[spice]`` options in ``signoff/bulvgen.toml`` sets the floor for the sign-off simulations. The characteriser test that compares one cell's leakage with a run at a lower floor is not built yet.
+     - The characteriser and every sign-off simulation use the gmin of the ``[spice]`` options of the sign-off configuration, now 1e-18 S, a million times below the default. The plan's device table was taken again at a still lower floor. The inverter sizing study ran at 1e-15 S, as its section in the library reference states.
+     - The characteriser's test ``test_leakage_holds_at_a_thousandth_of_gmin`` compares every leakage state of bu_dec2to4_1 at ss with a run at a floor a thousand times lower and requires 10%. At 1e-15 S the floor was several times the leakage of every decoder state at ss, so the ``[spice]`` options and the characteriser now share a floor of 1e-18 S, at which the test passes.
    * - 4
      - The input capacitance of any pin that feeds a pass device, such as B of both decoders. Through an open transmission gate the pin sees the output load, so a figure taken at the middle load differs from the sign-off tool's figure at the lightest load by more than its tolerance.
      - medium
      - Liberty takes input capacitance at the lightest load, as the tool does. The datasheet also gives the middle-load figure, and the block compares static timing with the extracted simulation.
-     - bu_dec2to4_1 is drawn and passes the drawn checks of sign-off, but its arcs capacitance items wait for the characteriser. bu_dec2to4i_1 is drawn and passes the same checks, with its arcs items waiting in the same way. The block's comparison of static timing with simulation is not built yet.
+     - The arcs capacitance items of both decoders pass at tt and ss, with the Liberty figure taken at the lightest load. The datasheets with the middle-load figure, and the block's comparison of static timing with simulation, are not built yet.
    * - 5
      - A level shifter at ss whose pull-up is interrupted by a device driven from the VDDL side. Such a device still conducts with its gate at VDDL, so the input device would have to be impractically wide.
      - medium

@@ -612,6 +612,147 @@ The channel between the two diffusion rows has three li1 tracks, at y = 0.85, 1.
 
 An unroutable net ends the step with an error that names the cell and the net, and no file is written. A cycle that met1 cannot break, because the channel has no met1 track, names the nets on it.
 
+Characterisation
+================
+
+The logic cells bu_inv_1, bu_dec2to4_1 and bu_dec2to4i_1 have Liberty at both corners of the specification and a Verilog model. ``python -m bulvgen liberty`` simulates the netlist that ``signoff extract`` writes for each cell with the kit's combined models and writes ``build/lib/CORNER/CELL.lib``, a whole library holding one cell. The tap and fill cells have no Liberty, as the kit's own libraries carry none for theirs.
+
+.. list-table:: Conditions of every simulation
+   :header-rows: 1
+   :widths: 25 75
+
+   * - setting
+     - value
+   * - supplies
+     - VDDL and VPB at the corner's supply of 0.5 V, VSS and VNB at 0 V
+   * - delay thresholds
+     - 50% of each pin's own swing
+   * - slew thresholds
+     - 20% and 80%, with ``slew_derate_from_library`` at 1
+   * - input waveform
+     - a straight ramp from rail to rail, lasting the table's slew divided by 0.6
+   * - output load
+     - one capacitor of the table's load on every output of the cell
+   * - simulator options
+     - the ``[spice]`` options of the sign-off configuration, ``gmin=1e-18``, with gear integration and a relative tolerance of 1e-4
+   * - units
+     - ns, pF, pJ for internal energy and pW for leakage
+
+.. list-table:: Table index
+   :header-rows: 1
+   :widths: 15 45 40
+
+   * - corner
+     - input slews (ns)
+     - loads (pF)
+   * - tt
+     - 5, 20, 60, 200, 600
+     - 0.0005, 0.0015, 0.004, 0.01, 0.025
+   * - ss
+     - 500, 2000, 6000, 20000, 60000
+     - 0.0005, 0.0015, 0.004, 0.01, 0.025
+
+The slews at ss are a hundred times those at tt, because the cells are about a hundred times slower there. The loads run from a quarter of bu_inv_1's input to about three decoder inputs.
+
+Timing
+------
+
+The characteriser lists every edge of each input, in every state of the other inputs, that changes an output, and simulates each at all 25 points of the index. A simulation starts from the operating point of the state before the edge and serves every output that the edge switches. After the ramp it runs for 150 ns at tt, or 15 us at ss, for each fF of load and two more. A point whose outputs do not all end within 1% of the rails that the function gives runs again with four times that time, and the step fails if three runs are not enough.
+
+Each table entry holds the delay and slew of the slowest side state at that point, so no timing group carries a ``when``. In the three cells built so far every arc has a single side state that sensitises it. Each cell and corner is one job, which loads the models once and steps through its points with ``alterparam`` and ``reset`` in one ngspice process. The jobs run in a pool of one worker per core, each in its own folder under ``build/characterise`` with a ``.spiceinit`` that sets one thread.
+
+Capacitance, energy and leakage
+-------------------------------
+
+An input's capacitance is the charge that its source delivers over the swing, at the smallest slew and the lightest load, averaged over both edges and every state of the other inputs. Where the input feeds a transmission gate or a DVL pass device, as B of both decoders does, the figure includes the load behind the open gate. The lightest load keeps that share small, and it is also the load at which sign-off measures the figure.
+
+The internal energy of an edge is the energy that the supplies deliver over the run, less the leakage of the states before and after it over the run's length, and less C·V² for each output whose load the supplies charge. An output that rises through a transmission gate or a DVL pass device takes its charge from an input, whose driver pays for it. The characteriser tells the two apart by comparing the supplies' charge at the lightest and the heaviest load of the same edge and slew, which grows by VDDL for each farad of every output that they charge. The internal power group of each output holds the energy of the whole input edge. In both decoders every edge switches two outputs, so a power tool that adds the groups of both outputs counts that edge's internal energy twice.
+
+Leakage is the power delivered by every source, the inputs included, in each static input state. Each state is a ``leakage_power`` group with its ``when``, and ``cell_leakage_power`` is their mean.
+
+The simulator's conductance floor gmin is 1e-18 S in the characteriser and in every sign-off simulation. At the 1e-15 S used before, the floor was several times the whole leakage of a cell at ss. The sign-off run of the section Sign-off prints each leakage state at both floors, and gives 0.0711 fW against 2.305 fW for bu_dec2to4_1 with both inputs low at ss, and 0.1156 fW against 0.6142 fW for bu_inv_1 with A high. At tt the two floors differ by under 1% in every state that it prints. The characteriser's test compares the leakage of every state of bu_dec2to4_1 at ss with a run at a floor a thousand times lower and requires 10%.
+
+Figures
+-------
+
+The figures below come from the ``make views`` run whose Liberty is committed. The delays are those of the middle point of the index, the third slew and the 4 fF load.
+
+.. list-table:: Characterised figures
+   :header-rows: 1
+   :widths: 16 8 22 24 30
+
+   * - cell
+     - corner
+     - pin capacitance (fF)
+     - leakage, mean and range of the states (pW)
+     - delay at the middle point, shortest and longest arc (ns)
+   * - bu_inv_1
+     - tt
+     - A 2.10
+     - 1.55, from 0.227 to 2.87
+     - 58.8 (A to Y fall), 76.5 (A to Y rise)
+   * - bu_dec2to4_1
+     - tt
+     - A 7.21, B 7.97
+     - 5.59, from 0.344 to 10.8
+     - 62.6 (B to D3 fall), 245 (A to D0 rise)
+   * - bu_dec2to4i_1
+     - tt
+     - A 7.13, B 8.07
+     - 9.00, from 7.18 to 10.8
+     - 62.2 (B to I2 fall), 208 (A to I3 fall)
+   * - bu_inv_1
+     - ss
+     - A 1.94
+     - 8.14e-5, from 4.63e-5 to 1.16e-4
+     - 5,972 (A to Y fall), 8,814 (A to Y rise)
+   * - bu_dec2to4_1
+     - ss
+     - A 6.93, B 7.85
+     - 4.80e-4, from 7.29e-5 to 8.89e-4
+     - 6,563 (B to D3 fall), 25,448 (A to D0 rise)
+   * - bu_dec2to4i_1
+     - ss
+     - A 6.89, B 7.94
+     - 7.53e-4, from 6.05e-4 to 9.01e-4
+     - 6,525 (B to I2 fall), 21,612 (A to I3 fall)
+
+The slowest arc of bu_dec2to4_1 is A to D0 rising, where AN rises through the inverter and then passes to D0 through the pfet gated by B.
+
+Verilog models
+--------------
+
+``python -m bulvgen verilog`` writes ``build/verilog/CELL.v`` for every cell. A logic cell's model assigns each output from its function and has a ``specify`` path for each arc, whose rise and fall delays are read from the tt Liberty at the smallest slew and the middle load. The supply ports are declared under ``USE_POWER_PINS``, as in the kit's models. The tap and fill cells have modules with their supply ports alone.
+
+Run time
+--------
+
+The characterisation is the longest step of the build. Each decoder job simulates 200 points, and the model load takes about 9 s of each job.
+
+.. list-table:: Wall time of ``python -m bulvgen liberty`` on this machine
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - run
+     - bu_inv_1 jobs
+     - decoder jobs
+     - whole library
+   * - two workers held to two cores with ``taskset -c 0,1`` and ``--jobs 2``, the machine otherwise idle
+     - 10.9 s and 11.6 s
+     - 68.7 s to 81.4 s
+     - 162 s
+   * - one worker per core on all 8 cores, in the ``make views`` run whose files are committed
+     - 16.4 s and 17.5 s
+     - 90.2 s to 96.3 s
+     - 96 s
+
+The run on two cores stands for a CI machine of two cores, on which the characterisation takes under three minutes of the 60 that a CI run may take. Both runs wrote the same Liberty files. A run on two cores while the tests ran beside it took 196 s.
+
+Figures that sign-off disputes
+------------------------------
+
+Sign-off's arcs check fails two energy items, the energy of D0 from B in bu_dec2to4_1 and of I3 from B in bu_dec2to4i_1, both at tt. In each, the edge of B switches one output that VDDL charges and one that B charges through its transmission gate. Sign-off subtracts C·V² for both outputs, although the cell's supplies charge only one, and so reads about 0.125 fJ less than Liberty at 0.5 fF. Both items stand in ``signoff/pending`` with the test that stands in for them, which shows on these same edges that the supplies' charge grows only with the load that they charge, and that B delivers the charge of the other.
+
 Build flow
 ==========
 
@@ -639,20 +780,28 @@ Build flow
      - ``signoff extract signoff/bulvgen.toml``
      - build/gds, cells/CELL.spice
      - build/extracted/CELL.spice
+   * - lib
+     - ``python -m bulvgen liberty``
+     - build/extracted, build/lef, the locked corners, the ``[spice]`` options
+     - build/lib/CORNER/CELL.lib for each logic cell
+   * - verilog
+     - ``python -m bulvgen verilog``
+     - cell functions, build/lib/tt
+     - build/verilog/CELL.v for every cell
    * - block
      - ``make block``
      - block/, build/lef, build/gds, the kit's technology LEF and layer map
      - build/block/6_final.def, .odb and .gds
    * - views
      - ``make views``
-     - build/lef
-     - lef/, committed
+     - build/lef, build/lib, build/verilog
+     - lef/, lib/CORNER/ and verilog/, committed
    * - check
      - ``make check``
      - all of the above
      - test results, then build/signoff/bulvgen/report.json
 
-``make`` runs tools, gds, lef, extract and block for the cells that the sign-off configuration lists. ``make check`` runs the same steps, then the tests and then sign-off. The views step is run by hand, never by CI, and every committed view carries a first line that names its generator.
+``make`` runs tools, gds, lef, extract, lib, verilog and block for the cells that the sign-off configuration lists. ``make check`` runs the same steps, then the tests and then sign-off. The views step is run by hand, never by CI, and every committed view carries a first line that names its generator.
 
 The gds and lef steps build every requested cell and check the tap pitch against each before any file is written. An unknown cell, a missing ``PDK_ROOT``, a tech file without readable latch-up rules or a drawing error ends the step with exit status 2 and a message that names the cause. Each file is written beside its target and then renamed, so a failed step leaves no partial file.
 
@@ -778,20 +927,24 @@ Sign-off
      - cells/CELL.spice
    * - LEF
      - lef/CELL.lef and lef/unitbu.lef
+   * - Verilog
+     - verilog/CELL.v
+   * - Liberty
+     - lib/tt/*.lib and lib/ss/*.lib, set with the corners in the locked part
    * - tap
      - bu_tap
    * - bias
-     - VDDL and VPB on the corner's supply, VNB at 0, VDDH on the corner's high supply
+     - VDDL and VPB on the corner's supply, VNB at 0. VDDH comes back with the shifters, because sign-off refuses a bias on a port that no cell has
    * - simulator options
-     - ``gmin=1e-15``, a thousand times below ngspice's default. Its floor is still near the whole leakage of a small cell at ss (see Inverter sizing)
+     - ``gmin=1e-18``, a million times below ngspice's default, for the reason given in the section Characterisation
    * - routed
      - build/block/6_final.odb and build/block/6_final.gds from ``make block``
    * - rebuilt
-     - lef/*.lef against build/lef/*.lef
+     - lef/*.lef, lib/tt/*.lib, lib/ss/*.lib and verilog/*.v against their copies under build/
    * - faults
-     - stale_lef, built by ``tests/faults/stale_lef.sh``, which shortens pin A in the committed bu_inv_1 LEF of a copy and must fail the rebuilt check. decoder_ab_swap_lvs, the patch ``tests/faults/decoder_ab_swap.patch``, which exchanges A and B in the layout description of bu_dec2to4_1 and must fail the lvs check
+     - stale_lef, built by ``tests/faults/stale_lef.sh``, which shortens pin A in the committed bu_inv_1 LEF of a copy and must fail the rebuilt check. decoder_ab_swap_lvs, the patch ``tests/faults/decoder_ab_swap.patch``, which exchanges A and B in the layout description of bu_dec2to4_1 and must fail the lvs check. decoder_ab_swap_logic, the same patch, which must fail the logic check
 
-The run of ``signoff run signoff/bulvgen.toml`` on this machine, after ``make``, ended SIGNOFF OPEN in 36 s of wall time. Its results are listed below.
+The run of ``signoff run signoff/bulvgen.toml`` on this machine, after ``make views``, ended SIGNOFF OPEN in 34 s of wall time on 8 cores. Its results are listed below.
 
 .. list-table:: Results of the sign-off run
    :header-rows: 1
@@ -826,19 +979,19 @@ The run of ``signoff run signoff/bulvgen.toml`` on this machine, after ``make``,
      -
    * - faults
      - pass
-     - stale_lef was caught by the rebuilt check and decoder_ab_swap_lvs by the lvs check of bu_dec2to4_1
+     - stale_lef was caught by the rebuilt check, decoder_ab_swap_lvs by the lvs check of bu_dec2to4_1, and decoder_ab_swap_logic by the logic check, where D1 of bu_dec2to4_1 rose to 0.5 V for A = 1 and B = 0
    * - routed
      - pass
      - see the section Routed block
    * - logic
-     - open
-     - no Liberty or Verilog yet
+     - pass
+     - the transistors of bu_inv_1, bu_dec2to4_1 and bu_dec2to4i_1 follow their Liberty functions and Verilog models at tt and ss
    * - liberty
-     - open
-     - no characteriser yet
+     - pass
+     - OpenSTA and Yosys read every file, and each specify delay lies within its table
    * - arcs
      - open
-     - no Liberty yet
+     - 524 of 526 items pass. The two energy items of the section Characterisation fail, with rows in ``signoff/pending``
    * - spec
      - open
      - the benches of the specification's rows are not built yet
@@ -858,9 +1011,6 @@ Parts not built yet
    * - cells
      - bu_isolo_1, bu_isolo_2, bu_isohi_1, bu_isohi_2, bu_lsup_1, bu_lsup_4, bu_nor2_1, bu_buf_2, bu_conb_1
      - release 0.2
-   * - views
-     - Liberty at tt and ss, Verilog models
-     - the characteriser and the Verilog writer
    * - block
      - the 4-16 decoder, with the shifters in their own region on ``unitbu2``
      - the shifters, the isolation cells, bu_nor2_1 and bu_buf_2
@@ -868,7 +1018,7 @@ Parts not built yet
      - dec_levels, compare_cmos, lp12, margin, lsup_vddl, lsup_flip, lsup_powerup, iso_float, block16 and the shifter topology study
      - the cells they measure
    * - faults
-     - decoder_ab_swap_logic, lsup_output_pullup, lsup_other_pullup, iso_enable_verilog
+     - lsup_output_pullup, lsup_other_pullup, iso_enable_verilog
      - the cells and views they are planted in
 
 The second design review, recorded in the project's design review table, set three requirements on parts that are not built yet. Each stands in ``signoff/pending`` until its part is built and meets it.
