@@ -189,8 +189,8 @@ def test_tables_take_the_slowest_state_in_both_orders(tmp_path):
     assert arc.sense == "non_unate"
     for edge in ("rise", "fall"):
         assert arc.chosen[edge] == [["B", "B"], ["!B", "!B"]]
-        assert arc.delay[edge][0] == pytest.approx([3e-9 * 1.05, 3e-9 * 1.2])
-        assert arc.delay[edge][1] == pytest.approx([3e-9 * 1.05, 3e-9 * 1.2])
+        assert arc.delay[edge][0] == pytest.approx([3e-9 * 1.05, 3e-9 * 1.2], rel=1e-9, abs=0)
+        assert arc.delay[edge][1] == pytest.approx([3e-9 * 1.05, 3e-9 * 1.2], rel=1e-9, abs=0)
 
 
 # figures against a second calculation
@@ -221,11 +221,11 @@ def test_rc_delay_and_slew_against_the_closed_form(tmp_path):
             delay = ramp_response(0.5, ramp, tau) - ramp / 2
             slew_out = ramp_response(0.8, ramp, tau) - ramp_response(0.2, ramp, tau)
             for edge in ("rise", "fall"):
-                assert arc.delay[edge][row][column] == pytest.approx(delay, rel=0.02)
-                assert arc.transition[edge][row][column] == pytest.approx(slew_out, rel=0.02)
+                assert arc.delay[edge][row][column] == pytest.approx(delay, rel=0.02, abs=0)
+                assert arc.transition[edge][row][column] == pytest.approx(slew_out, rel=0.02, abs=0)
 
     # the input charges the lightest load through the resistor, and the supplies give nothing
-    assert result.capacitance["A"] == pytest.approx(rc.loads[0] * 1e-12, rel=0.02)
+    assert result.capacitance["A"] == pytest.approx(rc.loads[0] * 1e-12, rel=0.02, abs=0)
     assert max(abs(value) for edge in ("rise", "fall") for line in arc.energy[edge] for value in line) < 1e-19
 
 
@@ -241,7 +241,7 @@ def test_energy_of_a_known_capacitor(tmp_path):
     expected = (heavy - light) * 1e-12 * 0.5 ** 2
     drawn = [characterise.energy(inverter, point, result, 0.0) for point, result in zip(points, measured)]
     by_edge = {points[k].event.outputs[0][1]: drawn[k + 1] - drawn[k] for k in (0, 2)}
-    assert by_edge["rise"] == pytest.approx(expected, rel=0.03)
+    assert by_edge["rise"] == pytest.approx(expected, rel=0.03, abs=0)
     assert abs(by_edge["fall"]) < 0.03 * expected
     rows = {points[k].event.outputs[0][1]: [(light, measured[k]), (heavy, measured[k + 1])] for k in (0, 2)}
     assert characterise.supplied(inverter, rows["rise"], 1) == 1
@@ -253,9 +253,9 @@ def lowered(options, factor=1000):
     return re.sub(r"gmin=\S+", f"gmin={gmin / factor:g}", options)
 
 
-def test_leakage_holds_at_a_thousandth_of_gmin(tmp_path):
+def leakage_at(tmp_path, options):
+    """Leakage of every state of bu_dec2to4_1 at ss under each named set of options, one ngspice run each."""
     built("bu_dec2to4_1")
-    options = {"configured": characterise.options(), "lower": lowered(characterise.options())}
 
     def leakage(name):
         decoder = job("bu_dec2to4_1", "ss", tmp_path / name, options=options[name])
@@ -264,8 +264,20 @@ def test_leakage_holds_at_a_thousandth_of_gmin(tmp_path):
         return [characterise.state_power(decoder, values, entry)[1] for values, entry in zip(states, raw)]
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        configured, lower = pool.map(leakage, options)
-    assert configured == pytest.approx(lower, rel=0.10)
+        return list(pool.map(leakage, options))
+
+
+def test_leakage_holds_at_a_thousandth_of_gmin(tmp_path):
+    configured, lower = leakage_at(tmp_path, {"configured": characterise.options(),
+                                              "lower": lowered(characterise.options())})
+    assert configured == pytest.approx(lower, rel=0.10, abs=0)
+
+
+@pytest.mark.xfail(strict=True, reason="at gmin 1e-15 S the floor is several times the leakage of every decoder "
+                                       "state at ss, which is why the [spice] options and the characteriser use 1e-18 S")
+def test_leakage_at_the_former_floor(tmp_path):
+    former, lower = leakage_at(tmp_path, {"former": "gmin=1e-15", "lower": "gmin=1e-18"})
+    assert former == pytest.approx(lower, rel=0.10, abs=0)
 
 
 @pytest.mark.parametrize("cell, side, through_gate", [("bu_dec2to4_1", ("A", 0), "D1"), ("bu_dec2to4i_1", ("A", 1), "I2")])

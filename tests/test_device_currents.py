@@ -73,12 +73,12 @@ def test_deck_sizes(found):
 def test_per_micron(found):
     values = bench.table_values(hand_figures(), found)
 
-    assert values["on_low_n_042"] == pytest.approx(100e-9, rel=1e-9)
-    assert values["on_low_n_100"] == pytest.approx(150e-9, rel=1e-9)
-    assert values["on_low_p_042"] == pytest.approx(50e-9, rel=1e-9)
-    assert values["on_low_p_063"] == pytest.approx(40e-9, rel=1e-9)
-    assert values["off_low_n_042"] == pytest.approx(2e-13, rel=1e-9)
-    assert values["on_high_n_042"] == pytest.approx(1e-9, rel=1e-9)
+    assert values["on_low_n_042"] == pytest.approx(100e-9, rel=1e-9, abs=0)
+    assert values["on_low_n_100"] == pytest.approx(150e-9, rel=1e-9, abs=0)
+    assert values["on_low_p_042"] == pytest.approx(50e-9, rel=1e-9, abs=0)
+    assert values["on_low_p_063"] == pytest.approx(40e-9, rel=1e-9, abs=0)
+    assert values["off_low_n_042"] == pytest.approx(2e-13, rel=1e-9, abs=0)
+    assert values["on_high_n_042"] == pytest.approx(1e-9, rel=1e-9, abs=0)
     assert values["off_high_n_042"] is None
 
 
@@ -95,7 +95,7 @@ INVERTERS = [
 @pytest.mark.parametrize("text, ratio, sizing", INVERTERS)
 def test_inverter_ratio(found, text, ratio, sizing):
     currents = bench.drain_currents(hand_figures(), found)
-    assert bench.inverter_ratio(currents, found, text) == (pytest.approx(ratio, rel=1e-9), sizing)
+    assert bench.inverter_ratio(currents, found, text) == (pytest.approx(ratio, rel=1e-9, abs=0), sizing)
 
 
 def test_inverter_ratio_of_the_library_cell(found):
@@ -118,5 +118,5 @@ def test_against_lone_device(tmp_path, found):
         values = bench.table_values(measured.result(), found)
         hand = lone.result()
 
-    assert values["on_low_n_042"] == pytest.approx(-hand["drain_on"] / 0.42, rel=0.01)
-    assert values["off_low_n_042"] == pytest.approx(-hand["drain_off"], rel=0.01)
+    assert values["on_low_n_042"] == pytest.approx(-hand["drain_on"] / 0.42, rel=0.01, abs=0)
+    assert values["off_low_n_042"] == pytest.approx(-hand["drain_off"], rel=0.01, abs=0)

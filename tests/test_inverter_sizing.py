@@ -74,11 +74,11 @@ def test_tie_on_area_then_leakage(order):
 def test_figures_of_a_bench_run():
     figures = sizing.measure((CASES / "inverter_sizing_bench.out").read_text())
     assert figures["switch"] == pytest.approx(0.3122094)
-    assert figures["delay"] == pytest.approx((7.112565e-08 + 5.771991e-08) / 2)
-    assert figures["energy"] == pytest.approx(0.5 * 4.87368e-15)
-    assert figures["leak_low"] == pytest.approx(0.5 * 2.282931e-13)
-    assert figures["leak_high"] == pytest.approx(0.5 * 1.413170e-11)
-    assert figures["leak_mean"] == pytest.approx(0.25 * (2.282931e-13 + 1.413170e-11))
+    assert figures["delay"] == pytest.approx((7.112565e-08 + 5.771991e-08) / 2, abs=0)
+    assert figures["energy"] == pytest.approx(0.5 * 4.87368e-15, abs=0)
+    assert figures["leak_low"] == pytest.approx(0.5 * 2.282931e-13, abs=0)
+    assert figures["leak_high"] == pytest.approx(0.5 * 1.413170e-11, abs=0)
+    assert figures["leak_mean"] == pytest.approx(0.25 * (2.282931e-13 + 1.413170e-11), abs=0)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -118,9 +118,9 @@ def test_delay_and_energy_of_a_switch_inverter(tmp_path):
     output = spice.run(sizing.deck("switch_inverter", netlist, "tt", header=header), tmp_path, "bench")
     figures = sizing.measure(output)
     capacitance = 10e-15
-    assert figures["tphl"] == pytest.approx(100e3 * capacitance * math.log(2), rel=0.01)
-    assert figures["tplh"] == pytest.approx(200e3 * capacitance * math.log(2), rel=0.01)
-    assert figures["energy"] == pytest.approx(capacitance * sizing.VDDL ** 2, rel=0.01)
+    assert figures["tphl"] == pytest.approx(100e3 * capacitance * math.log(2), rel=0.01, abs=0)
+    assert figures["tplh"] == pytest.approx(200e3 * capacitance * math.log(2), rel=0.01, abs=0)
+    assert figures["energy"] == pytest.approx(capacitance * sizing.VDDL ** 2, rel=0.01, abs=0)
 
 
 def test_leakage_with_a_high_against_lone_pfets(bench_tt, tmp_path):
@@ -148,4 +148,4 @@ def test_leakage_with_a_high_against_lone_pfets(bench_tt, tmp_path):
     ]) + "\n"
     lone = spice.figures(spice.run(deck, tmp_path, "lone"), ["lone_current"])["lone_current"]
     figures = sizing.measure(bench_tt)
-    assert figures["leak_high"] == pytest.approx(sizing.VDDL * lone, rel=0.01)
+    assert figures["leak_high"] == pytest.approx(sizing.VDDL * lone, rel=0.01, abs=0)
