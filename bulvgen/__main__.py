@@ -3,7 +3,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from bulvgen import block, cells, characterise, gds, lef, liberty, template, verilog
+from bulvgen import block, cells, characterise, gds, lef, template, verilog
 from bulvgen.errors import InputError
 
 TOOLS = ("ngspice", "magic", "netgen", "klayout", "openroad", "signoff")
@@ -66,7 +66,7 @@ def main(argv=None):
                 else:
                     ports = characterise.ports(out / "extracted" / f"{name}.spice", name)
                     text = verilog.stub(name, ports)
-                print(liberty.write(out / "verilog" / f"{name}.v", text))
+                print(lef.write_text(out / "verilog" / f"{name}.v", text))
             return 0
 
         names = args.cells or list(cells.CELLS)

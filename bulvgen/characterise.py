@@ -534,10 +534,10 @@ def job_folder(build, cell, corner):
 
 def work(job):
     """One (cell, corner) job in a worker: characterise, then write its Liberty."""
-    from bulvgen import liberty
+    from bulvgen import lef, liberty
 
     result = run(job)
-    path = liberty.write(Path(job.lib) / job.corner.name / f"{job.cell}.lib", liberty.library(result))
+    path = lef.write_text(Path(job.lib) / job.corner.name / f"{job.cell}.lib", liberty.library(result))
     return job.cell, job.corner.name, result.seconds, len(result.arcs), path
 
 

@@ -1,7 +1,5 @@
-import os
 import re
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from bulvgen.characterise import DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW, SUPPLIES
 from bulvgen.errors import InputError
@@ -132,15 +130,6 @@ def library(result):
     """A whole Liberty library of one cell at one corner."""
     lines = header(result.corner, result.slews, result.loads, result.cell) + cell_text(result) + ["}"]
     return "\n".join(lines) + "\n"
-
-
-def write(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.name + ".tmp")
-    temporary.write_text(text)
-    os.replace(temporary, path)
-    return path
 
 
 TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|(\\\s*\n)|([^\s{}();:,"]+))', re.S)

@@ -1,6 +1,6 @@
 import pytest
 
-from bulvgen import liberty
+from bulvgen import lef, liberty
 from bulvgen.characterise import SUPPLIES, Arc, Corner, Result
 from bulvgen.errors import InputError
 
@@ -114,16 +114,16 @@ def test_thresholds(text, attribute, expected):
     assert float(liberty.parse(text).attributes[attribute]) == expected
 
 
-def test_write_leaves_no_temporary(tmp_path, text):
-    path = liberty.write(tmp_path / "tt" / "bu_inv_1.lib", text)
+def test_written_file_leaves_no_scratch(tmp_path, text):
+    path = lef.write_text(tmp_path / "tt" / "bu_inv_1.lib", text)
     assert path.read_text() == text
     assert [entry.name for entry in path.parent.iterdir()] == ["bu_inv_1.lib"]
 
 
-def test_write_replaces_old_file(tmp_path, text):
+def test_written_file_replaces_old_one(tmp_path, text):
     path = tmp_path / "bu_inv_1.lib"
     path.write_text("old")
-    liberty.write(path, text)
+    lef.write_text(path, text)
     assert path.read_text() == text
     assert sorted(entry.name for entry in tmp_path.iterdir()) == ["bu_inv_1.lib"]
 

@@ -2,7 +2,7 @@ import dataclasses
 
 import pytest
 
-from bulvgen import cells, liberty, verilog
+from bulvgen import cells, lef, liberty, verilog
 from bulvgen.characterise import SUPPLIES, Arc, Corner, Result
 from bulvgen.errors import InputError
 
@@ -26,7 +26,7 @@ def result():
 
 
 def written(folder, result):
-    return liberty.write(folder / "tt" / f"{result.cell}.lib", liberty.library(result))
+    return lef.write_text(folder / "tt" / f"{result.cell}.lib", liberty.library(result))
 
 
 @pytest.fixture
