@@ -8,7 +8,7 @@ TECH_LEF := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd_
 LAYER_MAP := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).map
 BLOCK_SEED := 1
 
-.PHONY: all tools gds lef extract lib verilog block views test check signoff devices inverter-sizing clean
+.PHONY: all tools gds lef extract lib verilog block views test check signoff devices inverter-sizing studies clean
 
 all: tools gds lef extract lib verilog block
 
@@ -63,12 +63,24 @@ signoff: all
 
 check: all test signoff
 
-# studies whose figures the library reference quotes; neither is part of check
+# studies whose figures the library reference quotes; none is part of check
 devices: $(PY)
 	$(PY) benches/device_currents.py
 
 inverter-sizing: $(PY)
 	$(PY) benches/inverter_sizing.py
+
+# the decoder benches at both corners, where sign-off runs compare_cmos at tt alone; a missed row does not stop them
+STUDIES := dec_levels compare_cmos lp12
+
+studies: gds
+	for bench in $(STUDIES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt,ss > build/$$bench.sim.log 2>&1; \
+	  for corner in tt ss; do \
+	    echo "$$bench at $$corner"; cat build/signoff/bulvgen.sim.$$bench/spec/$$bench/$$corner/post.log || exit 1; \
+	  done; \
+	  grep '^row ' build/$$bench.sim.log; \
+	done
 
 clean:
 	rm -rf build

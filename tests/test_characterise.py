@@ -9,6 +9,7 @@ from bulvgen import cells, characterise, logic
 from bulvgen.characterise import Job, Measured, Point
 from bulvgen.errors import InputError
 from bulvgen.spice import SimulationError
+from conftest import ramp_response
 
 CASES = Path(__file__).parent / "cases"
 EXTRACTED = Path("build/extracted")
@@ -194,20 +195,6 @@ def test_tables_take_the_slowest_state_in_both_orders(tmp_path):
 
 
 # figures against a second calculation
-
-def ramp_response(level, ramp, tau):
-    """Time after the input ramp starts at which an RC stage's output crosses a share of the swing."""
-    def share(time):
-        if time <= ramp:
-            return (time - tau * (1 - math.exp(-time / tau))) / ramp
-        return 1 - tau / ramp * math.expm1(ramp / tau) * math.exp(-time / tau)
-
-    low, high = 0.0, ramp + 60 * tau
-    for _ in range(200):
-        middle = (low + high) / 2
-        low, high = (middle, high) if share(middle) < level else (low, middle)
-    return (low + high) / 2
-
 
 def test_rc_delay_and_slew_against_the_closed_form(tmp_path):
     rc = rc_job(tmp_path)
