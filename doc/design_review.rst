@@ -50,7 +50,7 @@ Findings of the design review
      - The leakage and energy ratios of compare_cmos. The shared input drivers leak and switch enough to pull every ratio towards one, and the pfet_01v8 off current was missing from the device table.
      - medium
      - Each input passes through a 0 V source, and the figures count the decoder's own VDDL and the energy delivered into its inputs, not the drivers' supply. The pfet off current was added to the device table. The second review refines how input energy is counted (case 1 below).
-     - The compare_cmos test that charges a known capacitor through the bench and compares the energy with C·V² is not built yet.
+     - ``tests/test_studies.py`` runs the bench's stimulus and drivers into capacitors of known size and compares the counted energy with C·V². Capacitors on the pins agree within 2%, and a capacitor charged by the side's own supply through an inverter within 5%. compare_cmos measures at tt, see the decoder studies.
    * - 8
      - The planted shifter fault that ties one cross-coupled gate to its own drain, when placed on the side that does not drive the output inverter. The result is a working current-mirror shifter, so the logic check passes and the fault is not caught.
      - medium
@@ -67,7 +67,7 @@ The design review also found that the CI time budget closes on the plan's own fi
 Cases of the second review
 ==========================
 
-Each case was checked with the shortest simulation that shows it, at device level, because neither the decoder nor the shifter was drawn when the cases were checked. The decks are ``benches/review/input_energy.sp`` and ``benches/review/input_device.sp``, run by ``benches/review/run`` with ngspice 45, the kit's combined models and gmin at 1e-15 S. Each rule is written into the description of its part in the library reference, section Parts not built yet, and the case stands in ``signoff/pending`` until the part is built and meets it.
+Each case was checked with the shortest simulation that shows it, at device level, because neither the decoder nor the shifter was drawn when the cases were checked. The decks are ``benches/review/input_energy.sp`` and ``benches/review/input_device.sp``, run by ``benches/review/run`` with ngspice 45, the kit's combined models and gmin at 1e-15 S. Each rule is written into the description of its part, in the decoder studies for case 1 and in the library reference's section Parts not built yet for the others. A case stands in ``signoff/pending`` until its part is built and meets it.
 
 .. list-table::
    :header-rows: 1
@@ -82,7 +82,7 @@ Each case was checked with the shortest simulation that shows it, at device leve
      - Energy measured at the input pins credits back load charge, which favours the pass-transistor decoder. With A = 1 and 2 fF on D3 of bu_dec2to4_1, taking B from 0 to 1 and back charges D3 through the transmission gate on the rise and returns the charge through B on the fall.
      - Holds, though the cancellation is partial. A transmission gate with an lvt nfet and a pfet_01v8, both 0.42 um, into 2 fF at tt takes 1.41 fC into B on the rise and returns 1.41 fC on the fall. The signed energy into B over the pair is 0.48 fJ, while VDDL times the charge of the rise is 0.71 fJ, so the signed sum misses a third of it. The gate loses more than the case assumed, because it conducts weakly near the rails at 0.5 V.
      - For each input pin, compare_cmos counts VDDL times the net charge into the pin over changes that leave the pin high, and counts or credits nothing over changes that leave it low.
-     - not built yet, listed as library:review:energy_input_credit
+     - built. ``tests/test_studies.py`` charges 20 fF through an open transmission gate from pin B and finds the counted energy within 10% of C·V² for each rise
    * - 2
      - A shifter topology with a permanent VDDH current would pass every row of the specification. A simple mirror shifter whose input device conducts while its gate is high draws that device's current from VDDH in one settled state.
      - Holds for the current that such a path would carry. An nfet_01v8 1 um wide with 0.5 V on its gate and 1.8 V on its drain carries 66.9 nA at tt, which is 120 nW from VDDH. The candidate topologies themselves are not drawn yet.

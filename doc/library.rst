@@ -939,12 +939,14 @@ Sign-off
      - ``gmin=1e-18``, a million times below ngspice's default, for the reason given in the section Characterisation
    * - routed
      - build/block/6_final.odb and build/block/6_final.gds from ``make block``
+   * - benches
+     - dec_levels, compare_cmos and lp12 in ``benches/``, each analysed by ``python3 -m bulvgen.studies BENCH``, see the decoder studies
    * - rebuilt
      - lef/*.lef, lib/tt/*.lib, lib/ss/*.lib and verilog/*.v against their copies under build/
    * - faults
      - stale_lef, built by ``tests/faults/stale_lef.sh``, which shortens pin A in the committed bu_inv_1 LEF of a copy and must fail the rebuilt check. decoder_ab_swap_lvs, the patch ``tests/faults/decoder_ab_swap.patch``, which exchanges A and B in the layout description of bu_dec2to4_1 and must fail the lvs check. decoder_ab_swap_logic, the same patch, which must fail the logic check
 
-The run of ``signoff run signoff/bulvgen.toml`` on this machine, after ``make views``, ended SIGNOFF OPEN in 34 s of wall time on 8 cores. Its results are listed below.
+The run of ``signoff run signoff/bulvgen.toml`` on this machine, after ``make views``, ended SIGNOFF OPEN in 50 s of wall time on 8 cores. Its results are listed below.
 
 .. list-table:: Results of the sign-off run
    :header-rows: 1
@@ -994,7 +996,7 @@ The run of ``signoff run signoff/bulvgen.toml`` on this machine, after ``make vi
      - 524 of 526 items pass. The two energy items of the section Characterisation fail, with rows in ``signoff/pending``
    * - spec
      - open
-     - the benches of the specification's rows are not built yet
+     - The binding row lp12_codes is unmet, with 0 of 4 codes at both corners, and the benches of the other five binding rows wait for their cells. Of the stretch rows, decoder_high_level and decoder_low_level are met, the three ratios to the kit's decoder are missed, and decoder_energy_vs_own_cmos is not measured. The decoder studies give the figures
 
 Every open check is listed in ``signoff/pending``, a row for each key. Rows that begin with ``bulvgen:`` name items of the sign-off run. Rows that begin with ``library:`` are the project's own and name each cell, view, bench, fault and review case that is not built yet, and each shortcoming of the sign-off tool with the project's own check that stands in for it. A row under which nothing fails any longer must be removed. LVS does not judge a tap's ties to the wells inside the tap cell itself. The routed check compares the body of each transistor in the block, so bu_tap's ties are judged there.
 
@@ -1015,16 +1017,13 @@ Parts not built yet
      - the 4-16 decoder, with the shifters in their own region on ``unitbu2``
      - the shifters, the isolation cells, bu_nor2_1 and bu_buf_2
    * - benches
-     - dec_levels, compare_cmos, lp12, margin, lsup_vddl, lsup_flip, lsup_powerup, iso_float, block16 and the shifter topology study
+     - margin, lsup_vddl, lsup_flip, lsup_powerup, iso_float, block16 and the shifter topology study, and the CMOS decoder of bu_inv_1 and bu_nor2_1 in compare_cmos
      - the cells they measure
    * - faults
      - lsup_output_pullup, lsup_other_pullup, iso_enable_verilog
      - the cells and views they are planted in
 
-The second design review, recorded in the project's design review table, set three requirements on parts that are not built yet. Each stands in ``signoff/pending`` until its part is built and meets it.
-
-compare_cmos energy at the input pins
-   The energy that compare_cmos charges to a decoder includes the energy delivered into its input pins. For each input pin the bench counts VDDL times the net charge that flows into the pin over each input change that leaves the pin high. Over a change that leaves the pin low it counts nothing and credits nothing. A signed sum of the input energy is not used, because a pass-transistor decoder returns part of its load's charge through an input on the falling edge, and the signed sum would then hide energy that the input's driver drew from VDDL.
+The second design review, recorded in the project's design review table, set two requirements on parts that are not built yet. Each stands in ``signoff/pending`` until its part is built and meets it.
 
 Static current of shifter candidates
    The shifter topology study measures the VDDH current of each candidate in both settled states, at each corner. A candidate with a conducting path from VDDH in either settled state is rejected. The limit is set near the off-state leakage of the candidate's high-side devices.

@@ -1,6 +1,6 @@
 # bulvgen
 
-bulvgen generates a SKY130 standard-cell library for near-threshold logic on a 0.5 V supply (VDDL) that works beside a 1.8 V domain (VDDH). Every cell is described in Python and drawn with gdstk from the project's own device primitives and wired by its own channel router. The LEF abstracts are written from the same descriptions, and the extracted netlists come from the sign-off tool. The Liberty of each logic cell at both corners comes from the project's own ngspice runs on those netlists, and the Verilog models take their functions from the cell descriptions and their delays from that Liberty. The library's central cells will be the 14-transistor mixed-logic 2-4 decoders, with level shifters and isolation cells for the crossing to VDDH. Today it holds the inverter bu_inv_1, the 14-transistor decoders bu_dec2to4_1 and bu_dec2to4i_1, the tap cell bu_tap and the fill cells bu_fill_1 and bu_fill_2. A small block of these cells is placed and routed with OpenROAD, so that sign-off can judge the cells in a real row. The bulvgen library reference describes the template, the cells, the block and the build flow in full.
+bulvgen generates a SKY130 standard-cell library for near-threshold logic on a 0.5 V supply (VDDL) that works beside a 1.8 V domain (VDDH). Every cell is described in Python and drawn with gdstk from the project's own device primitives and wired by its own channel router. The LEF abstracts are written from the same descriptions, and the extracted netlists come from the sign-off tool. The Liberty of each logic cell at both corners comes from the project's own ngspice runs on those netlists, and the Verilog models take their functions from the cell descriptions and their delays from that Liberty. The library's central cells will be the 14-transistor mixed-logic 2-4 decoders, with level shifters and isolation cells for the crossing to VDDH. Today it holds the inverter bu_inv_1, the 14-transistor decoders bu_dec2to4_1 and bu_dec2to4i_1, the tap cell bu_tap and the fill cells bu_fill_1 and bu_fill_2. A small block of these cells is placed and routed with OpenROAD, so that sign-off can judge the cells in a real row. Three benches compare the decoders with CMOS decoders of the kit's cells and with the 12T LP decoder. The bulvgen library reference describes the template, the cells, the block and the build flow in full, and the decoder studies give the results of the benches.
 
 ## Building and checking
 
@@ -14,6 +14,7 @@ bulvgen generates a SKY130 standard-cell library for near-threshold logic on a 0
 | `make views` | copies the built views into the committed folders lef/, lib/ and verilog/ |
 | `make devices` | runs the device current bench at tt and ss and prints the table that the library reference quotes |
 | `make inverter-sizing` | draws, extracts and simulates the inverter sizing candidates at tt and ss and prints their figures and the choice |
+| `make studies` | runs the decoder benches dec_levels, compare_cmos and lp12 through `signoff sim` at tt and ss and prints their figures |
 
 Both `make` and `make check` set up their own Python environment in .venv from pyproject.toml. CI runs `make check` and never runs `make views`, so the committed views are compared with freshly built ones and are never overwritten by them. After a change that alters a view, run `make views` and commit the result.
 
@@ -39,15 +40,15 @@ The library is signed off only when the last line of the sign-off run reads SIGN
 
 | path | holds |
 |---|---|
-| bulvgen/ | the generator, with its template, device primitives, cell descriptions, GDS and LEF writers, the characteriser and the Liberty and Verilog writers |
+| bulvgen/ | the generator, with its template, device primitives, cell descriptions, GDS and LEF writers, the characteriser, the Liberty and Verilog writers and the analysis of the decoder benches |
 | cells/ | the hand-written schematic of each cell |
 | lef/ | the committed LEF views |
 | lib/ | the committed Liberty, a file for each logic cell in lib/tt/ and lib/ss/ |
 | verilog/ | the committed Verilog models |
 | block/ | the block's netlist, its OpenROAD script and the KLayout script that merges its GDS |
-| benches/ | SPICE decks and the scripts that run them: the device currents, the inverter sizing study, and the device-level decks of the second review's cases in benches/review |
+| benches/ | SPICE decks and the scripts that run them: the decoder benches that sign-off runs, the device currents, the inverter sizing study, and the device-level decks of the second review's cases in benches/review |
 | signoff/ | the sign-off configuration, the locked specification limits and the pending list |
 | tests/ | the tests, with planted faults in tests/faults/ |
-| doc/ | the reference manual and the project's design review table |
+| doc/ | the library reference, the decoder studies and the project's design review table |
 | .ci/run | the CI entry point |
 | build/ | everything built, never committed |
