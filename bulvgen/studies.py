@@ -322,7 +322,7 @@ def end_failure(waves, side, change, vdd):
     wanted = side.function(change.after)
     for index, output in enumerate(OUTPUTS):
         end = sample(waves.time, waves.column(side.voltage(output)), change.stop)
-        if abs(end - wanted[index] * vdd) > RAIL_SHARE * vdd:
+        if not passes(end, wanted[index], vdd):
             return (f"{side.name}: {output} ends the change {change.label} at {end:.4g} V, "
                     f"not within {RAIL_SHARE:.0%} of {wanted[index] * vdd:g} V")
     return ""

@@ -120,9 +120,9 @@ def test_settled_levels_of_a_known_rc(known):
 
 # synthetic waveforms
 
-def stimulus_waves(outputs=None, late=None, period=1e-6, ramp=1e-9, points=1000, lag=5e-9):
+def stimulus_waves(outputs=None, late=None, period=1e-6, ramp=1e-9, points=1000, lag=5e-9, skew=0.0):
     """Waves of the bench's sequence on one side named dut, whose pins follow the stimulus after lag and whose
-    outputs follow the pins after the delay that late gives for each window."""
+    outputs follow the pins after the delay that late gives for each window. B moves skew after A."""
     outputs = outputs or follows_pins
     late = late or {}
     names = list(studies.STIMULUS) + [f"v(dut_{part})" for part in ("a", "b") + studies.OUTPUTS]
@@ -136,10 +136,11 @@ def stimulus_waves(outputs=None, late=None, period=1e-6, ramp=1e-9, points=1000,
         previous, code = SEQUENCE[max(index - 1, 0)], SEQUENCE[index]
         start = index * period
         values = []
-        for share in (moved(at, start), moved(at, start + lag)):
-            values += [((previous >> 1) + ((code >> 1) - (previous >> 1)) * share) * VDD,
-                       ((previous & 1) + ((code & 1) - (previous & 1)) * share) * VDD]
-        share = moved(at, start + lag + late.get(index, 0.0))
+        for delay in (0.0, lag):
+            share_a, share_b = moved(at, start + delay), moved(at, start + delay + skew)
+            values += [((previous >> 1) + ((code >> 1) - (previous >> 1)) * share_a) * VDD,
+                       ((previous & 1) + ((code & 1) - (previous & 1)) * share_b) * VDD]
+        share = moved(at, start + lag + skew + late.get(index, 0.0))
         return values + [(old + (new - old) * share) * VDD for old, new in zip(outputs(previous), outputs(code))]
 
     for index in range(len(SEQUENCE)):
@@ -175,6 +176,30 @@ def test_missing_change():
     short = Waves("short", waves.time[:cut], {name: values[:cut] for name, values in waves.columns.items()})
     with pytest.raises(BenchError, match="missing 11 to 00"):
         studies.changes(short, studies.STIMULUS, VDD)
+
+
+@pytest.mark.parametrize("share, merged", [(0.0009, True), (0.0011, False)])
+def test_inputs_that_change_together(share, merged):
+    # A and B of a double change are one change only while they lie within the merging share of the run
+    span = len(SEQUENCE) * 1e-6
+    waves = stimulus_waves(skew=share * span)
+    if merged:
+        assert len(studies.changes(waves, studies.STIMULUS, VDD)) == 12
+    else:
+        with pytest.raises(BenchError, match="twelve changes"):
+            studies.changes(waves, studies.STIMULUS, VDD)
+
+
+@pytest.mark.parametrize("delay, fits", [(99e-9, True), (100e-9, False)])
+def test_window_just_inside_and_past_the_change(delay, fits):
+    # the pins switch 5.5 ns into each window of 1 us, so ten delays fit up to 99.45 ns
+    waves = stimulus_waves()
+    found = studies.changes(waves, studies.STIMULUS, VDD)
+    if fits:
+        assert studies.window_levels(waves, DUT, found, delay, VDD)
+    else:
+        with pytest.raises(BenchError, match="ends before 10 delays"):
+            studies.window_levels(waves, DUT, found, delay, VDD)
 
 
 def test_stimulus_off_its_rails():
@@ -396,10 +421,11 @@ def test_post_script_on_garbled_output(tmp_path):
     assert result.stdout == ""
 
 
-@pytest.mark.parametrize("late, settle", [(0.0, 0.9e-9), (300e-9, 300.9e-9)])
+@pytest.mark.parametrize("late, settle", [({}, 0.9e-9), ({5: 300e-9}, 300.9e-9), ({11: 300e-9}, 300.9e-9),
+                                          ({5: 300e-9, 11: 100e-9}, 300.9e-9), ({5: 100e-9, 11: 300e-9}, 300.9e-9)])
 def test_settle_time_of_a_late_output(late, settle):
-    # code 11 is reached three times, and the output that arrives late sets its time
-    waves = stimulus_waves(late={11: late})
+    # code 11 is reached three times, and the output that arrives latest sets its time
+    waves = stimulus_waves(late=late)
     found = studies.changes(waves, studies.STIMULUS, VDD)
     times = studies.settle_times(waves, DUT, found, VDD)
     assert times[3] == pytest.approx(settle, abs=2e-9)
