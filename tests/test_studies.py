@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -438,3 +439,17 @@ def test_settle_time_of_an_output_that_never_arrives():
     times = studies.settle_times(waves, DUT, found, VDD)
     assert times[3] is None and times[1] is None
     assert times[0] is not None and times[2] is not None
+
+
+def shared_part(path):
+    """Stimulus, drivers and loads of a bench, which the three decoder benches must share."""
+    text = path.read_text()
+    timing = re.findall(r"\b(?:period|ramp)=\S+", text.splitlines()[1])
+    start = text.index("* codes of A and B in turn")
+    stop = text.index(".ends", text.index(".subckt load")) + len(".ends")
+    return timing, text[start:stop]
+
+
+@pytest.mark.parametrize("bench", ["dec_levels.sp", "lp12.sp"])
+def test_benches_share_the_stimulus(bench):
+    assert shared_part(ROOT / "benches" / bench) == shared_part(BENCH)
