@@ -6,8 +6,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from bulvgen import spice
-from bulvgen.spice import CORNERS, SimulationError
+from bulvgen import conditions, spice
+from bulvgen.spice import SimulationError
 from bulvgen.template import DEVICE_KINDS, RULES
 
 HERE = Path(__file__).resolve().parent
@@ -210,7 +210,7 @@ def engineering(value, unit):
 
 
 def temperature(corner):
-    return f"{CORNERS[corner]} °C".replace("-", "\u2212")
+    return f"{conditions.corners()[corner].temp:g} °C".replace("-", "\u2212")
 
 
 def list_table(title, widths, header, rows):
@@ -261,14 +261,15 @@ def measure(text, corner, folder):
 def main():
     start = time.monotonic()
     try:
+        corners = list(conditions.corners())
         text = DECK.read_text()
         found = devices(text)
         biases = parameters(text)
         with ThreadPoolExecutor(max_workers=2) as pool:
-            runs = {corner: pool.submit(measure, text, corner, BUILD / corner) for corner in CORNERS}
+            runs = {corner: pool.submit(measure, text, corner, BUILD / corner) for corner in corners}
             figures = {corner: run.result() for corner, run in runs.items()}
-        currents = {corner: drain_currents(figures[corner], found) for corner in CORNERS}
-        values = {corner: table_values(figures[corner], found) for corner in CORNERS}
+        currents = {corner: drain_currents(figures[corner], found) for corner in corners}
+        values = {corner: table_values(figures[corner], found) for corner in corners}
         ratios = ratio_table(values, currents, found, INVERTER.read_text())
     except (SimulationError, OSError) as error:
         print(f"device_currents: {error}", file=sys.stderr)
@@ -280,7 +281,7 @@ def main():
     print()
     print(ratios)
     sys.stdout.flush()
-    print(f"device_currents: {len(CORNERS)} corners in {time.monotonic() - start:.1f} s", file=sys.stderr)
+    print(f"device_currents: {len(corners)} corners in {time.monotonic() - start:.1f} s", file=sys.stderr)
     return 0
 
 

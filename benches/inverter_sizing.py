@@ -6,7 +6,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from bulvgen import cells, gds, spice
+from bulvgen import cells, conditions, gds, spice
 from bulvgen.errors import InputError
 from bulvgen.spice import SimulationError
 
@@ -26,6 +26,9 @@ SETTLED = 0.01
 WORKERS = 4
 OUTPUT = ("switch_op", "switch_dc", "leak_low_current", "leak_high_current", "tplh", "tphl", "out_high",
           "out_low", "charge")
+
+# the study was run at this floor, above the library's, and its figures in the library reference are from it
+GMIN = "1e-15"
 
 
 @dataclass(frozen=True)
@@ -111,7 +114,7 @@ def deck(cell, netlist, corner, header=None):
     return spice.fill(TEMPLATE.read_text(), {
         "CELL": cell,
         "NETLIST": Path(netlist).resolve(),
-        "HEADER": spice.header(corner) if header is None else header,
+        "HEADER": spice.header(corner, GMIN) if header is None else header,
         "VDDL": VDDL,
         "HALF": VDDL / 2,
     })
@@ -165,11 +168,11 @@ def choose(results, reference=REFERENCE):
     """The chosen candidate and the reason, from results[name] = {"area": um2, "tt": figures, "ss": figures}."""
     if reference not in results:
         raise InputError(f"the reference {reference} is not among the candidates")
-    limits = {corner: DELAY_LIMIT * results[reference][corner]["delay"] for corner in spice.CORNERS}
+    limits = {corner: DELAY_LIMIT * results[reference][corner]["delay"] for corner in conditions.corners()}
 
     refused = {}
     for name, result in results.items():
-        over = [corner for corner in spice.CORNERS if result[corner]["delay"] > limits[corner]]
+        over = [corner for corner in conditions.corners() if result[corner]["delay"] > limits[corner]]
         if over:
             refused[name] = over
     eligible = {name: result for name, result in results.items() if name not in refused}
@@ -207,11 +210,11 @@ COLUMNS = [
 
 def table(results, title="Inverter sizing candidates at VDDL 0.5 V"):
     header = ["candidate", "area (um2)"]
-    header += [f"{corner} {label}" for corner in spice.CORNERS for label, *_ in COLUMNS]
+    header += [f"{corner} {label}" for corner in conditions.corners() for label, *_ in COLUMNS]
     rows = []
     for name, result in results.items():
         row = [name, f"{result['area']:.4f}"]
-        for corner in spice.CORNERS:
+        for corner in conditions.corners():
             row += [form.format(result[corner][key] * scale) for _, key, scale, form in COLUMNS]
         rows.append(row)
 
@@ -229,7 +232,7 @@ def main():
     areas = extract(CANDIDATES)
 
     # one ngspice process for each candidate and corner
-    jobs = [(candidate.name, corner) for candidate in CANDIDATES for corner in spice.CORNERS]
+    jobs = [(candidate.name, corner) for candidate in CANDIDATES for corner in conditions.corners()]
     results = {candidate.name: {"area": areas[candidate.name]} for candidate in CANDIDATES}
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
         for name, corner, figures in pool.map(simulate, jobs):
@@ -239,7 +242,7 @@ def main():
     print(table(results))
     print()
     worst = max(abs(result[corner]["switch"] - result[corner]["switch_op"])
-                for result in results.values() for corner in spice.CORNERS)
+                for result in results.values() for corner in conditions.corners())
     print(f"largest difference between the swept and self-biased switching points: {worst * 1e3:.3f} mV")
     choice, reason = choose(results)
     print(f"choice: {choice}")

@@ -3,10 +3,10 @@ import shutil
 import sys
 from pathlib import Path
 
-from bulvgen import block, cells, characterise, gds, lef, template, verilog
+from bulvgen import block, cells, characterise, conditions, gds, lef, template, verilog
 from bulvgen.errors import InputError
 
-TOOLS = ("ngspice", "magic", "netgen", "klayout", "openroad", "signoff")
+TOOLS = ("ngspice", "magic", "netgen", "klayout", "openroad", "sta", "signoff")
 
 
 def check_tools(names, which=shutil.which):
@@ -62,11 +62,11 @@ def main(argv=None):
             without = [name for name in names if name not in cells.logic_cells()]
             if without:
                 raise InputError(f"{', '.join(without)} {'has' if len(without) == 1 else 'have'} no logic, so no Liberty")
-            characterise.characterise_all(names, {name: cells.CELLS[name].functions for name in names}, out, args.corner, args.jobs)
+            characterise.characterise_all(names, cells.CELLS, out, args.corner, args.jobs)
             return 0
 
         if args.step == "verilog":
-            typical = characterise.typical()
+            typical = conditions.typical()
             names = args.cells or list(cells.CELLS)
             unknown = [name for name in names if name not in cells.CELLS]
             if unknown:

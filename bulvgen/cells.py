@@ -18,14 +18,50 @@ class Port:
 
 
 @dataclass(frozen=True)
+class Supply:
+    """One supply pin: its Liberty pg_type, its voltage name, the corner quantity that sets that voltage, and the
+    bias pin of its devices where it has one."""
+    name: str
+    pg_type: str
+    voltage: str
+    level: str
+    bias: str = ""
+
+
+SUPPLIES = (
+    Supply("VDDL", "primary_power", "VDDL", "vdd", bias="VPB"),
+    Supply("VSS", "primary_ground", "VSS", "0", bias="VNB"),
+    Supply("VPB", "nwell", "VPB", "vdd"),
+    Supply("VNB", "pwell", "VNB", "0"),
+    Supply("VDDH", "primary_power", "VDDH", "vddh"),
+)
+
+
+@dataclass(frozen=True)
+class Rails:
+    """The supplies of one signal pin, and for an output every supply that must be up for it to follow its function."""
+    power: str = "VDDL"
+    ground: str = "VSS"
+    feeds: tuple = ()
+
+    @property
+    def power_down_function(self):
+        powers = " + ".join(f"!{name}" for name in self.feeds or (self.power,))
+        return f"({powers} + {self.ground})"
+
+
+@dataclass(frozen=True)
 class Cell:
     """One library cell: its builder, its ports in the order of its schematic, its LEF class, the Liberty function of
-    each output, and whether the block must place it."""
+    each output, whether the block must place it, its own supply entries where they differ from the library's, and
+    the rails of each signal pin where they are not VDDL and VSS."""
     builder: Callable
     ports: tuple
     kind: str = "CORE"
     functions: dict = field(default_factory=dict)
     in_block: bool = True
+    supplies: tuple = ()
+    rails: dict = field(default_factory=dict)
 
 
 RAILS = (Port("VDDL", "INOUT", "POWER"), Port("VSS", "INOUT", "GROUND"))
@@ -163,16 +199,61 @@ def bu_fill_2():
     return fill("bu_fill_2", 2)
 
 
+# supplies of a cell that ties its wells inside itself
+UNBIASED = (Supply("VDDL", "primary_power", "VDDL", "vdd"), Supply("VSS", "primary_ground", "VSS", "0"))
+
 CELLS = {
     "bu_inv_1": Cell(bu_inv_1, logic_ports("A", "Y"), functions={"Y": "!A"}),
     "bu_dec2to4_1": Cell(bu_dec2to4_1, logic_ports("A B", "D0 D1 D2 D3"),
                          functions={"D0": "!A&!B", "D1": "!A&B", "D2": "A&!B", "D3": "A&B"}),
     "bu_dec2to4i_1": Cell(bu_dec2to4i_1, logic_ports("A B", "I0 I1 I2 I3"),
                           functions={"I0": "A|B", "I1": "A|!B", "I2": "!A|B", "I3": "!A|!B"}),
-    "bu_tap": Cell(bu_tap, RAILS, kind="CORE WELLTAP"),
+    "bu_tap": Cell(bu_tap, RAILS, kind="CORE WELLTAP", supplies=UNBIASED),
     "bu_fill_1": Cell(bu_fill_1, RAILS + BODIES, kind="CORE SPACER"),
     "bu_fill_2": Cell(bu_fill_2, RAILS + BODIES, kind="CORE SPACER"),
 }
+
+
+def supplies(entry):
+    """The supply entry of each supply port of a cell, its own where it has one, else the library's."""
+    own = {supply.name: supply for supply in entry.supplies}
+    library = {supply.name: supply for supply in SUPPLIES}
+    names = [port.name for port in entry.ports]
+    found = []
+    for port in entry.ports:
+        if port.use == "SIGNAL":
+            continue
+        supply = own.get(port.name) or library.get(port.name)
+        if supply is None:
+            raise InputError(f"supply port {port.name} has no entry in the supply table")
+        if supply.bias and supply.bias not in names:
+            raise InputError(f"{port.name} has the bias pin {supply.bias}, which is not a port of the cell; "
+                             f"give the cell its own entry for {port.name}")
+        found.append(supply)
+    stray = sorted(set(own) - set(names))
+    if stray:
+        raise InputError(f"the cell's own supply entry {stray[0]} is not a port of the cell")
+    return found
+
+
+def rails(entry):
+    """The rails of every signal pin of a cell, each naming supply ports of the cell of the right kind."""
+    kinds = {supply.name: supply.pg_type for supply in supplies(entry)}
+    signals = [port.name for port in entry.ports if port.use == "SIGNAL"]
+    stray = sorted(set(entry.rails) - set(signals))
+    if stray:
+        raise InputError(f"rails are given for {stray[0]}, which is not a signal pin of the cell")
+    found = {}
+    for name in signals:
+        pin = entry.rails.get(name, Rails())
+        for supply, kind in [(pin.power, "primary_power"), (pin.ground, "primary_ground")] + \
+                [(feed, "primary_power") for feed in pin.feeds]:
+            if kinds.get(supply) != kind:
+                raise InputError(f"pin {name} names {supply}, which is not a {kind.replace('_', ' ')} pin of the cell")
+        if pin.feeds and pin.power not in pin.feeds:
+            raise InputError(f"pin {name} is fed by {', '.join(pin.feeds)}, which leaves out its own power {pin.power}")
+        found[name] = pin
+    return found
 
 
 def logic_cells():

@@ -1,30 +1,15 @@
+import os
 import re
 import time
-import tomllib
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from bulvgen import logic, spice
+from bulvgen import cells, conditions, lef, liberty, logic, spice
 from bulvgen.errors import InputError
 from bulvgen.spice import SimulationError
 
-LIMITS = Path("signoff/bulvgen.limits.toml")
-CONFIG = Path("signoff/bulvgen.toml")
-
-# thresholds as shares of each pin's own swing
-DELAY_THRESHOLD = 0.5
-SLEW_LOW = 0.2
-SLEW_HIGH = 0.8
-SETTLED = 0.01
-
-# table index of each corner, input slews in ns and loads in pF; delays at ss are about a hundred times those at tt
-INDEX = {
-    "tt": {"slews": (5, 20, 60, 200, 600), "loads": (0.0005, 0.0015, 0.004, 0.01, 0.025)},
-    "ss": {"slews": (500, 2000, 6000, 20000, 60000), "loads": (0.0005, 0.0015, 0.004, 0.01, 0.025)},
-}
-
-# time allowed after the input ramp for each fF of load and the cell's own nodes, in ns
-SETTLE_NS_PER_FF = {"tt": 150, "ss": 15000}
+# settle time beyond the load, and the retries of a point that has not settled
 OWN_LOAD_FF = 2
 SETTLE_ROUNDS = 3
 SETTLE_GROWTH = 4
@@ -33,55 +18,7 @@ SETTLE_GROWTH = 4
 STEPS_PER_RUN = 1000
 STEPS_PER_RAMP = 20
 
-SUPPLIES = ("VDDL", "VSS", "VPB", "VNB")
 ACCURACY = "method=gear reltol=1e-4"
-GMIN = re.compile(r"\bgmin\s*=\s*(\S+)")
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
-def corners(path=LIMITS):
-    """The locked corners of the specification, by name."""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise InputError(f"{path}: {error}") from None
-    found = {}
-    for entry in data.get("corner", []):
-        try:
-            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
-        except (KeyError, TypeError, ValueError) as error:
-            raise InputError(f"{path}: a corner lacks a readable {error}") from None
-        found[corner.name] = corner
-    if not found:
-        raise InputError(f"{path}: no corner")
-    return found
-
-
-def typical(path=LIMITS):
-    """Name of the corner at the typical process."""
-    names = [name for name, corner in corners(path).items() if corner.process == "tt"]
-    if len(names) != 1:
-        raise InputError(f"{path}: expected one corner at the typical process, found {len(names)}")
-    return names[0]
-
-
-def options(path=CONFIG):
-    """The [spice] options of the sign-off configuration, which every deck of the characteriser shares."""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise InputError(f"{path}: {error}") from None
-    text = data.get("spice", {}).get("options", "")
-    if "gmin" not in text:
-        raise InputError(f"{path}: the [spice] options set no gmin")
-    return text
 
 
 def ports(netlist, cell):
@@ -151,8 +88,8 @@ class Point:
     load: float
     settle: float
 
-    def times(self):
-        ramp = self.slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
+    def times(self, table):
+        ramp = self.slew * 1e-9 / (table.slew_high - table.slew_low)
         start = ramp / 10
         stop = start + ramp + self.settle
         return start, ramp, stop
@@ -163,24 +100,32 @@ class Point:
 
 
 def settle_time(corner, load):
-    return SETTLE_NS_PER_FF[corner] * 1e-9 * (load * 1e3 + OWN_LOAD_FF)
+    return corner.conditions.settle_ns_per_ff * 1e-9 * (load * 1e3 + OWN_LOAD_FF)
 
 
 @dataclass
 class Job:
     cell: str
-    corner: Corner
+    corner: conditions.Corner
     functions: dict
     netlist: Path
     lef: Path
     folder: Path
     options: str
     lib: Path = Path("build/lib")
+    entries: list = None
+    rails: dict = None
 
     def __post_init__(self):
         self.ports = ports(self.netlist, self.cell)
-        self.supplies = [name for name in SUPPLIES if name in self.ports]
-        missing = [name for name in ("VDDL", "VSS") if name not in self.ports]
+
+        # a cell outside the registry takes the library's entries of the supplies that it names
+        if self.entries is None:
+            self.entries = [supply for supply in cells.SUPPLIES if supply.name in self.ports]
+        self.supplies = [supply.name for supply in self.entries]
+        kinds = {supply.pg_type for supply in self.entries}
+        missing = [kind for kind in ("primary_power", "primary_ground") if kind not in kinds]
+        missing += [name for name in self.supplies if name not in self.ports]
         outputs = list(self.functions)
         used = set().union(*(logic.pins(logic.parse(text)) for text in self.functions.values()))
         self.inputs = [name for name in self.ports if name in used]
@@ -190,23 +135,23 @@ class Job:
         others = [name for name in self.ports if name not in self.supplies + self.inputs + outputs]
         if others:
             raise InputError(f"{self.netlist}: port {others[0]} of {self.cell} is neither a supply, an input nor an output")
-        if self.corner.name not in INDEX:
-            raise InputError(f"no table index for corner {self.corner.name}")
         self.outputs = outputs
-        self.slews = INDEX[self.corner.name]["slews"]
-        self.loads = INDEX[self.corner.name]["loads"]
+        if self.rails is None:
+            self.rails = {name: cells.Rails() for name in self.inputs + outputs}
+        self.table = self.corner.conditions
+        self.slews = self.table.slews
+        self.loads = self.table.loads
+        self.levels = {supply.name: self.corner.level(supply.level) for supply in self.entries}
 
     def level(self, supply):
-        return self.corner.vdd if supply in ("VDDL", "VPB") else 0.0
+        return self.levels[supply]
 
     def header(self):
         # the model header sets gmin, so only the other options get a line of their own
-        gmin = GMIN.search(self.options)
-        if not gmin:
-            raise InputError(f"the options {self.options!r} set no gmin")
-        others = GMIN.sub("", self.options).split()
+        gmin = conditions.floor(self.options)
+        others = conditions.GMIN.sub("", self.options).split()
         lines = [f"characterisation of {self.cell} at {self.corner.name}",
-                 spice.header(self.corner.process, gmin.group(1), self.corner.temp)]
+                 spice.header(self.corner.name, gmin, self.corner.temp)]
         if others:
             lines.append(f".option {' '.join(others)}")
         lines += [f".option {ACCURACY}", f".include {Path(self.netlist).resolve()}"]
@@ -244,7 +189,8 @@ class Job:
 
     def point_block(self, index, point):
         vdd = self.corner.vdd
-        start, ramp, stop = point.times()
+        table = self.table
+        start, ramp, stop = point.times(table)
         event = point.event
         lines = [f'echo "point {index}"', f"alterparam load={point.load * 1e-12:.6g}",
                  f"alterparam start={start:.6g}", f"alterparam ramp={ramp:.6g}"]
@@ -255,12 +201,12 @@ class Job:
         # the run goes one step past the end, because a measure at its very last time point can fail
         lines += ["reset", f"tran {step:.6g} {stop + step:.6g} 0 {step:.6g}"]
         pin = event.pin.lower()
-        lines.append(f"meas tran input when v({pin})={DELAY_THRESHOLD * vdd:g} {event.edge}=1")
+        lines.append(f"meas tran input when v({pin})={table.delay_threshold * vdd:g} {event.edge}=1")
         for output, edge in event.outputs:
             name = output.lower()
-            lines.append(f"meas tran {name}_middle when v({name})={DELAY_THRESHOLD * vdd:g} {edge}=1")
-            lines.append(f"meas tran {name}_low when v({name})={SLEW_LOW * vdd:g} {edge}=1")
-            lines.append(f"meas tran {name}_high when v({name})={SLEW_HIGH * vdd:g} {edge}=1")
+            lines.append(f"meas tran {name}_middle when v({name})={table.delay_threshold * vdd:g} {edge}=1")
+            lines.append(f"meas tran {name}_low when v({name})={table.slew_low * vdd:g} {edge}=1")
+            lines.append(f"meas tran {name}_high when v({name})={table.slew_high * vdd:g} {edge}=1")
         for output in self.outputs:
             lines.append(f"meas tran {output.lower()}_end find v({output.lower()}) at={stop:.6g}")
         for source in self.sources():
@@ -342,14 +288,24 @@ def measure(job, point, raw):
 
 
 def unsettled(job, point, measured):
-    """Outputs that are not within SETTLED of the rail that the function gives at the end of the run."""
+    """Outputs that are not within the settled share of the rail that the function gives at the end of the run."""
     final = point.event.levels(True)
     late = []
     for output, text in job.functions.items():
         target = job.corner.vdd if logic.evaluate(logic.parse(text), final) else 0.0
-        if abs(measured.ends[output] - target) > SETTLED * job.corner.vdd:
+        if abs(measured.ends[output] - target) > job.table.settled * job.corner.vdd:
             late.append(output)
     return late
+
+
+def pin_capacitance(charges, vdd):
+    """Capacitance of an input over both edges and over each, from the charge of every edge by its direction."""
+    missing = [edge for edge in ("rise", "fall") if not charges.get(edge)]
+    if missing:
+        raise InputError(f"no {missing[0]} edge to take the pin capacitance from")
+    per_edge = {edge: sum(values) / len(values) / vdd for edge, values in charges.items()}
+    every = charges["rise"] + charges["fall"]
+    return {"both": sum(every) / len(every) / vdd, **per_edge}
 
 
 def state_power(job, values, raw):
@@ -362,7 +318,7 @@ def check_levels(job, values, raw, source):
     for output, text in job.functions.items():
         target = job.corner.vdd if logic.evaluate(logic.parse(text), values) else 0.0
         level = raw[f"level_{output.lower()}"]
-        if abs(level - target) > SETTLED * job.corner.vdd:
+        if abs(level - target) > job.table.settled * job.corner.vdd:
             raise SimulationError(f"{source}: in state {logic.condition(values)} {output} rests at {level:.4g} V, "
                                   f"and the function gives {target:g} V")
 
@@ -395,7 +351,7 @@ def supplied(job, row, rising):
 
 def energy(job, point, measured, leak):
     """Energy from the supplies over the run, less leakage over its length, in J."""
-    start, _, stop = point.times()
+    start, _, stop = point.times(job.table)
     drawn = sum(job.level(supply) * measured.delivered[f"v{supply.lower()}"] for supply in job.supplies)
     return drawn - leak * (stop - start)
 
@@ -414,7 +370,7 @@ class Arc:
 @dataclass
 class Result:
     cell: str
-    corner: Corner
+    corner: conditions.Corner
     area: float
     inputs: list
     functions: dict
@@ -424,6 +380,7 @@ class Result:
     arcs: list
     leakage: dict
     supplies: list
+    rails: dict
     seconds: float = 0.0
     runs: int = 0
 
@@ -464,7 +421,10 @@ def tables(job, points, measured, supply_leak):
                                       if other.event == point.event and other.slew == slew]
                         rising = sum(1 for _, other_edge in point.event.outputs if other_edge == "rise")
                         charged = supplied(job, same_event, rising)
-                        value = energy(job, point, measured[index], leak) - charged * load * 1e-12 * job.corner.vdd ** 2
+                        internal = energy(job, point, measured[index], leak) - charged * load * 1e-12 * job.corner.vdd ** 2
+
+                        # a power tool adds the group of every output that the edge switches, so each holds its share
+                        value = internal / len(point.event.outputs)
 
                         arc.delay[edge][row].append(measured[index].delay[output])
                         arc.transition[edge][row].append(measured[index].slew[output])
@@ -479,7 +439,7 @@ def run(job):
     began = time.monotonic()
     cell_events = events(job.inputs, job.functions)
     states = logic.states(job.inputs)
-    points = [Point(event, slew, load, settle_time(job.corner.name, load))
+    points = [Point(event, slew, load, settle_time(job.corner, load))
               for event in cell_events for slew in job.slews for load in job.loads]
 
     # one ngspice run for states and points
@@ -502,7 +462,7 @@ def run(job):
             point = points[late[0]]
             outputs = ", ".join(unsettled(job, point, measure(job, point, point_raw[pending.index(late[0])])))
             raise SimulationError(f"{job.cell} at {job.corner.name}, {point.label}: {outputs} not within "
-                                  f"{SETTLED:.0%} of the rail after {rounds} windows")
+                                  f"{job.table.settled:.0%} of the rail after {rounds} windows")
         for index in late:
             points[index] = Point(points[index].event, points[index].slew, points[index].load,
                                   points[index].settle * SETTLE_GROWTH)
@@ -522,16 +482,18 @@ def run(job):
     # pin capacitance is taken at the lightest load, as sign-off takes it, because an open transmission gate adds the load
     capacitance = {}
     for pin in job.inputs:
-        charges = [abs(measured[index].delivered[f"vin_{pin.lower()}"])
-                   for index, point in enumerate(points)
-                   if point.event.pin == pin and point.slew == job.slews[0] and point.load == job.loads[0]]
-        capacitance[pin] = sum(charges) / len(charges) / job.corner.vdd
+        charges = {edge: [abs(measured[index].delivered[f"vin_{pin.lower()}"])
+                          for index, point in enumerate(points)
+                          if point.event.pin == pin and point.event.edge == edge and point.slew == job.slews[0]
+                          and point.load == job.loads[0]] for edge in ("rise", "fall")}
+        capacitance[pin] = pin_capacitance(charges, job.corner.vdd)
 
     arcs = tables(job, points, measured, supply_leak)
 
     leakage_by_state = {logic.condition(dict(zip(job.inputs, key))): power for key, power in total_leak.items()}
     return Result(job.cell, job.corner, area(job.lef, job.cell), job.inputs, dict(job.functions), job.slews,
-                  job.loads, capacitance, arcs, leakage_by_state, job.supplies, time.monotonic() - began, rounds)
+                  job.loads, capacitance, arcs, leakage_by_state, job.entries, job.rails, time.monotonic() - began,
+                  rounds)
 
 
 def job_folder(build, cell, corner):
@@ -540,30 +502,27 @@ def job_folder(build, cell, corner):
 
 def work(job):
     """One (cell, corner) job in a worker: characterise, then write its Liberty."""
-    from bulvgen import lef, liberty
-
     result = run(job)
     path = lef.write_text(Path(job.lib) / job.corner.name / f"{job.cell}.lib", liberty.library(result))
     return job.cell, job.corner.name, result.seconds, len(result.arcs), path
 
 
-def characterise_all(names, functions, build="build", corner_names=None, workers=None, limits=LIMITS, config=CONFIG):
+def characterise_all(names, entries, build="build", corner_names=None, workers=None, limits=conditions.LIMITS,
+                     config=conditions.CONFIG):
     """Characterise every named cell at every locked corner, one job per cell and corner in a pool of workers."""
-    from concurrent.futures import ProcessPoolExecutor, as_completed
-    import os
-
-    known = corners(limits)
+    known = conditions.corners(limits)
     chosen = corner_names or list(known)
     unknown = [name for name in chosen if name not in known]
     if unknown:
         raise InputError(f"unknown corner {unknown[0]}; the specification has {', '.join(known)}")
-    shared = options(config)
+    shared = conditions.options(config)
     jobs = []
     for name in names:
+        entry = entries[name]
         for corner in chosen:
-            job = Job(name, known[corner], functions.get(name, {}), Path(build) / "extracted" / f"{name}.spice",
+            job = Job(name, known[corner], entry.functions, Path(build) / "extracted" / f"{name}.spice",
                       Path(build) / "lef" / f"{name}.lef", job_folder(build, name, corner), shared,
-                      Path(build) / "lib")
+                      Path(build) / "lib", cells.supplies(entry), cells.rails(entry))
             jobs.append(job)
 
     # the slowest jobs first, so that the pool ends together

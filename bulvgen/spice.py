@@ -4,10 +4,9 @@ import re
 import subprocess
 from pathlib import Path
 
+from bulvgen import conditions
 from bulvgen.errors import InputError
 from bulvgen.template import KITS
-
-CORNERS = {"tt": 25, "ss": -40}
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)")
 PLACEHOLDER = re.compile(r"@([A-Z_]+)@")
@@ -28,24 +27,27 @@ def models(pdk_root=None, kit=None):
     return path
 
 
-def header(corner, gmin="1e-15", temperature=None):
-    """Model section, temperature and options of one corner; the temperature defaults to the corner's own."""
-    if corner not in CORNERS:
-        raise SimulationError(f"unknown corner {corner!r}; the library has {', '.join(CORNERS)}")
+def header(corner, gmin, temperature=None):
+    """Model section, temperature and gmin of a locked corner; the temperature defaults to the corner's own."""
+    known = conditions.corners()
+    if corner not in known:
+        raise SimulationError(f"unknown corner {corner!r}; the specification has {', '.join(known)}")
     return "\n".join([
-        f".lib {models()} {corner}",
-        f".temp {CORNERS[corner] if temperature is None else temperature:g}",
+        f".lib {models()} {known[corner].process}",
+        f".temp {known[corner].temp if temperature is None else temperature:g}",
         f".option gmin={gmin}",
     ])
 
 
-def fill(template, values, corner=None, gmin="1e-15"):
+def fill(template, values, corner=None, gmin=None):
     """The template with each @NAME@ replaced, and @HEADER@ by the header of the corner when one is given.
 
-    A placeholder without a value, or a value without a place, is an error."""
+    A placeholder without a value, or a value without a place, is an error, and so is a corner without its gmin."""
     if corner is not None:
         if "HEADER" in values:
             raise SimulationError("bench template: the header is given both by a corner and as a value")
+        if gmin is None:
+            raise SimulationError(f"bench template: the header of corner {corner} names no gmin")
         values = {**values, "HEADER": header(corner, gmin)}
     used = set(PLACEHOLDER.findall(template))
     if used - set(values):
@@ -76,6 +78,17 @@ def run(deck, folder, name="deck", scan=True):
     return output
 
 
+def number(text, name, source):
+    """A printed figure as a finite float; anything else is an error that names it."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise SimulationError(f"{source}: {name} = {text} is not a number") from None
+    if not math.isfinite(value):
+        raise SimulationError(f"{source}: {name} = {text} is not finite")
+    return value
+
+
 def figures(text, names, source="ngspice output"):
     """The values printed as 'name = value' for each of names; a missing or unreadable one is an error."""
     found = {}
@@ -83,15 +96,10 @@ def figures(text, names, source="ngspice output"):
         match = FIGURE.match(line)
         if match and match.group(1) in names:
             name, value = match.groups()
-            try:
-                number = float(value)
-            except ValueError:
-                raise SimulationError(f"{source}: {name} = {value} is not a number") from None
-            if not math.isfinite(number):
-                raise SimulationError(f"{source}: {name} = {value} is not finite")
-            if name in found and found[name] != number:
-                raise SimulationError(f"{source}: {name} is printed twice, as {found[name]} and {number}")
-            found[name] = number
+            figure = number(value, name, source)
+            if name in found and found[name] != figure:
+                raise SimulationError(f"{source}: {name} is printed twice, as {found[name]} and {figure}")
+            found[name] = figure
     missing = [name for name in names if name not in found]
     if missing:
         raise SimulationError(f"{source}: no value for {', '.join(missing)}")

@@ -2,7 +2,7 @@
 Design review
 =============
 
-This document is the project's record of how each finding of the design review of the library plan was answered, and which test or run shows the answer. The plan was changed for every finding. Where the covering test does not exist in this repository yet, the table says so, and the part it waits for stands in ``signoff/pending``. A second table answers the three cases of a second review of the plan.
+This document is the project's record of how each finding of the design review of the library plan was answered, and which test or run shows the answer. The plan was changed for every finding. Where the covering test does not exist in this repository yet, the table says so, and the part it waits for stands in ``signoff/pending``. A second table answers the three cases of a second review of the plan. Later tables answer the findings of the third review of the plan and of the reviews of the built library, as each is repaired.
 
 Findings of the design review
 =============================
@@ -93,3 +93,41 @@ Each case was checked with the shortest simulation that shows it, at device leve
      - Holds. The same device at ss and −40 °C carries 1.69 nA at 0.5 V gate drive and 0.296 nA at 0.45 V, 5.7 times less, so a pull-up sized against the 0.5 V current is too strong at the row's least VDDL.
      - The study applies the half-current budget at ss at the least VDDL of that row, and every mismatch sample must flip at the nominal VDDL at both tt and ss.
      - not built yet, listed as library:review:lsup_budget_at_045
+
+Findings of the third review of the plan
+========================================
+
+The third review read the plan's block flow for a user's netlist and its Liberty changes. Findings 13 to 15 concern the block flow and are answered with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - 16
+     - One supply table for the library cannot describe a level shifter. Its output's ``power_down_function`` taken from its own supply would name VDDH alone, although the output does not follow its input while VDDL is off, and a shifter that taps its own wells has no VPB, so a ``related_bias_pin`` to VPB on VDDL would name a pin that the cell lacks.
+     - low
+     - The supply table of the cell registry takes per-cell entries, and each signal pin may name its own rails. An output's ``power_down_function`` names every supply that feeds it. A supply's bias pin is written only where the cell has that pin, and a library entry whose bias pin the cell lacks is refused until the cell has an entry of its own.
+     - ``tests/test_supplies.py`` writes the Liberty of a made-up shifter described in ``tests/cases/two_supply_cell.py`` with the library's writer and finds VDDH as a primary power pin, no bias pin on VDDL, VDDH as the output's power pin and ``(!VDDL + !VDDH + VSS)`` as its ``power_down_function``, and OpenSTA reads the file without a warning. The same file has the refusals.
+
+Findings of the reviews of the built library
+============================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - 1
+     - Internal power of the decoders in a power tool. Each output's ``internal_power`` group held the energy of the whole input edge, and OpenSTA adds the group of every output that toggles. With A low and B toggling in a decoder driven by two bu_inv_1, OpenSTA read 0.883 fJ of internal energy per period where ngspice of the extracted cells gave 0.436 fJ, so every decoder in a block was counted twice. Sign-off's arcs check passed all but two of those groups, and failed those two for another reason.
+     - medium
+     - The characteriser shares each edge's internal energy equally among the output groups that the edge switches.
+     - ``test_decoder_internal_energy`` and ``test_design_energy`` in ``tests/test_power.py`` require OpenSTA to agree with ngspice within 5% on the decoder's internal energy and on the whole design. ``test_energy_is_shared_among_the_outputs_that_an_edge_switches`` in ``tests/test_characterise.py`` checks the share on a made-up cell whose edges switch one or two outputs.

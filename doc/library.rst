@@ -442,7 +442,7 @@ The logic cells bu_inv_1, bu_dec2to4_1 and bu_dec2to4i_1 have Liberty at both co
    * - setting
      - value
    * - supplies
-     - VDDL and VPB at the corner's supply of 0.5 V, VSS and VNB at 0 V
+     - each supply port at the voltage that the supply table gives it, so VDDL and VPB at the corner's supply of 0.5 V and VSS and VNB at 0 V
    * - delay thresholds
      - 50% of each pin's own swing
    * - slew thresholds
@@ -472,6 +472,52 @@ The logic cells bu_inv_1, bu_dec2to4_1 and bu_dec2to4i_1 have Liberty at both co
 
 The slews at ss are a hundred times those at tt, because the cells are about a hundred times slower there. The loads run from a quarter of bu_inv_1's input to about three decoder inputs.
 
+The thresholds, the table index and the settle time of each corner form one table in ``bulvgen/conditions.py``, which the characteriser, the Liberty writer and every bench header read. The locked corners of the specification are checked against it once, and a corner that has no entry stops the step with a message that names it.
+
+Supply pins
+-----------
+
+Every supply of the library is one entry of the supply table in the cell registry, ``SUPPLIES`` in ``bulvgen/cells.py``. The characteriser takes each supply's voltage from it, and the Liberty writer takes the ``pg_pin`` groups, the ``voltage_map`` and the rails of every signal pin from it.
+
+.. list-table:: Supply table
+   :header-rows: 1
+   :widths: 15 25 20 20 20
+
+   * - supply
+     - pg_type
+     - voltage name
+     - voltage
+     - related_bias_pin
+   * - VDDL
+     - primary_power
+     - VDDL
+     - the corner's supply
+     - VPB
+   * - VSS
+     - primary_ground
+     - VSS
+     - 0 V
+     - VNB
+   * - VPB
+     - nwell
+     - VPB
+     - the corner's supply
+     -
+   * - VNB
+     - pwell
+     - VNB
+     - 0 V
+     -
+   * - VDDH
+     - primary_power
+     - VDDH
+     - the corner's vddh parameter
+     -
+
+A cell that differs carries its own entry for that supply. bu_tap ties its wells inside itself, so its VDDL and VSS have no bias pin. A supply that names a bias pin the cell lacks is refused, and so is a cell's own entry for a port that it does not have.
+
+Every input and output names VDDL as its ``related_power_pin`` and VSS as its ``related_ground_pin``, unless the cell's entry gives other rails for it. Each output has a ``power_down_function`` that names every supply that feeds it, ``(!VDDL + VSS)`` for the cells built so far. An output that needs VDDL and VDDH to follow its input, as a level shifter's does, is given both, so its function reads ``(!VDDL + !VDDH + VSS)``. The leakage groups name VDDL as their ``related_pg_pin`` where it is the cell's only primary power, and each internal power group names the power pin of its output.
+
 Timing
 ------
 
@@ -482,9 +528,9 @@ Each table entry holds the delay and slew of the slowest side state at that poin
 Capacitance, energy and leakage
 -------------------------------
 
-An input's capacitance is the charge that its source delivers over the swing, at the smallest slew and the lightest load, averaged over both edges and every state of the other inputs. Where the input feeds a transmission gate or a DVL pass device, as B of both decoders does, the figure includes the load behind the open gate. The lightest load keeps that share small, and it is also the load at which sign-off measures the figure.
+An input's capacitance is the charge that its source delivers over the swing, at the smallest slew and the lightest load, averaged over both edges and every state of the other inputs. ``rise_capacitance`` and ``fall_capacitance`` average the rising and the falling edges alone. Where the input feeds a transmission gate or a DVL pass device, as B of both decoders does, the figure includes the load behind the open gate. The lightest load keeps that share small, and it is also the load at which sign-off measures the figure.
 
-The internal energy of an edge is the energy that the supplies deliver over the run, less the leakage of the states before and after it over the run's length, and less C·V² for each output whose load the supplies charge. An output that rises through a transmission gate or a DVL pass device takes its charge from an input, whose driver pays for it. The characteriser tells the two apart by comparing the supplies' charge at the lightest and the heaviest load of the same edge and slew, which grows by VDDL for each farad of every output that they charge. The internal power group of each output holds the energy of the whole input edge. In both decoders every edge switches two outputs, so a power tool that adds the groups of both outputs counts that edge's internal energy twice.
+The internal energy of an edge is the energy that the supplies deliver over the run, less the leakage of the states before and after it over the run's length, and less C·V² for each output whose load the supplies charge. An output that rises through a transmission gate or a DVL pass device takes its charge from an input, whose driver pays for it. The characteriser tells the two apart by comparing the supplies' charge at the lightest and the heaviest load of the same edge and slew, which grows by VDDL for each farad of every output that they charge. A power tool adds the internal power group of every output that an edge switches, so each of those groups holds an equal share of the edge's internal energy. In both decoders every edge switches two outputs and each group holds half, while bu_inv_1's single group holds the whole edge.
 
 Leakage is the power delivered by every source, the inputs included, in each static input state. Each state is a ``leakage_power`` group with its ``when``, and ``cell_leakage_power`` is their mean.
 
@@ -566,10 +612,31 @@ The characterisation is the longest step of the build. Each decoder job simulate
 
 The run on two cores stands for a CI machine of two cores, on which the characterisation takes under three minutes of the 60 that a CI run may take. Both runs wrote the same Liberty files. A run on two cores while the tests ran beside it took 196 s.
 
-Figures that sign-off disputes
-------------------------------
+Energy in a power tool
+----------------------
 
-Sign-off's arcs check fails two energy items, the energy of D0 from B in bu_dec2to4_1 and of I3 from B in bu_dec2to4i_1, both at tt. In each, the edge of B switches one output that VDDL charges and one that B charges through its transmission gate. Sign-off subtracts C·V² for both outputs, although the cell's supplies charge only one, and so reads about 0.125 fJ less than Liberty at 0.5 fF. Both items stand in ``signoff/pending`` with the test that stands in for them, which shows on these same edges that the supplies' charge grows only with the load that they charge, and that B delivers the charge of the other.
+``tests/test_power.py`` reads the Liberty as a power tool does. OpenSTA's ``report_power`` times one bu_dec2to4_1 whose inputs are driven by two bu_inv_1, with a 60 ns slew at the drivers' inputs, 4 fF on every output, A held low and B rising and falling once in each 8 us period. ngspice simulates the same circuit on the extracted cells with every cell on supplies of its own. The decoder's internal energy in the simulation is what its supplies deliver over the period, less its leakage and less C·V² for D0, which its VDDL charges. D1 takes its charge from B's driver through the transmission gate, which a second run with 10 fF loads shows. The test requires both the decoder's internal energy and the design's whole energy to agree within 5%.
+
+.. list-table:: Energy per period, OpenSTA against ngspice, from the test's run on the committed Liberty
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - OpenSTA (fJ)
+     - ngspice (fJ)
+     - ratio
+   * - decoder internal energy
+     - 0.4414
+     - 0.4355
+     - 1.014
+   * - whole design, every cell's internal, switching and leakage energy
+     - 4.864
+     - 4.722
+     - 1.030
+
+Neither side counts the ideal sources on the drivers' inputs. OpenSTA charges the switching energy of D1 to the decoder, although B's driver pays for it, so the decoder's own total differs by a factor of 1.7 while the design's total agrees. That comparison stays in the test as an expected failure. When every output group held the whole edge, OpenSTA read 0.883 fJ of internal energy for the decoder, 2.03 times the simulation.
+
+Sign-off's arcs check passes every energy item of the three cells. It passed the groups that held the whole edge as well, so it does not judge the share, and ``signoff/pending`` lists that with this test standing in. On the edge of B with A low, sign-off still removes C·V² for both outputs where the cell's supplies charge only D0, and reads 0.3251 fJ for the edge where the characteriser finds 0.45 fJ, and the item passes.
 
 Build flow
 ==========
@@ -832,7 +899,7 @@ Sign-off
    * - faults
      - stale_lef, built by ``tests/faults/stale_lef.sh``, which shortens pin A in the committed bu_inv_1 LEF of a copy and must fail the rebuilt check. decoder_ab_swap_lvs, the patch ``tests/faults/decoder_ab_swap.patch``, which exchanges A and B in the layout description of bu_dec2to4_1 and must fail the lvs check. decoder_ab_swap_logic, the same patch, which must fail the logic check
 
-The run of ``signoff run signoff/bulvgen.toml`` on this machine, after ``make views``, ended SIGNOFF OPEN in 50 s of wall time on 8 cores. Its results are listed below.
+The run of ``signoff run signoff/bulvgen.toml`` on this machine, after ``make views``, ended SIGNOFF OPEN in 47 s of wall time on 8 cores. Its results are listed below.
 
 .. list-table:: Results of the sign-off run
    :header-rows: 1
@@ -878,8 +945,8 @@ The run of ``signoff run signoff/bulvgen.toml`` on this machine, after ``make vi
      - pass
      - OpenSTA and Yosys read every file, and each specify delay lies within its table
    * - arcs
-     - open
-     - 524 of 526 items pass. The two energy items of the section Characterisation fail, with rows in ``signoff/pending``
+     - pass
+     - 526 of 526 items pass. The energy items do not judge how an edge's energy is shared among its outputs, see the section Energy in a power tool
    * - spec
      - open
      - The binding row lp12_codes is unmet, with 0 of 4 codes at both corners, and the benches of the other five binding rows wait for their cells. Of the stretch rows, decoder_high_level and decoder_low_level are met, the three ratios to the kit's decoder are missed, and decoder_energy_vs_own_cmos is not measured. The decoder studies give the figures

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from bulvgen import cells, characterise, logic, spice
+from bulvgen import cells, characterise, conditions, logic, spice
 from bulvgen.characterise import Job, Measured, Point
 from bulvgen.errors import InputError
 from bulvgen.spice import SimulationError
@@ -16,9 +16,9 @@ EXTRACTED = Path("build/extracted")
 
 
 def job(cell, corner, folder, options=None, netlist=None, lef=None, functions=None):
-    return Job(cell, characterise.corners()[corner], functions or cells.CELLS[cell].functions,
+    return Job(cell, conditions.corners()[corner], functions or cells.CELLS[cell].functions,
                Path(netlist or EXTRACTED / f"{cell}.spice"), Path(lef or f"build/lef/{cell}.lef"), Path(folder),
-               options or characterise.options())
+               options or conditions.options())
 
 
 def built(cell):
@@ -26,35 +26,6 @@ def built(cell):
     if not path.is_file():
         pytest.fail(f"{path} is missing: run make extract before the tests")
     return path
-
-
-# corners and options
-
-def test_corners_are_the_locked_ones():
-    found = characterise.corners()
-    assert found["tt"] == characterise.Corner("tt", "tt", 0.5, 25.0)
-    assert found["ss"] == characterise.Corner("ss", "ss", 0.5, -40.0)
-    assert characterise.typical() == "tt"
-
-
-@pytest.mark.parametrize("case, message", [
-    ("characterise_garbled.toml", "characterise_garbled.toml"),
-    ("characterise_corner_without_temp.toml", "temp"),
-    ("characterise_no_gmin.toml", "no corner"),
-    ("nothing_here.toml", "nothing_here.toml"),
-])
-def test_corners_of_a_bad_file(case, message):
-    with pytest.raises(InputError, match=message):
-        characterise.corners(CASES / case)
-
-
-def test_options_without_gmin():
-    with pytest.raises(InputError, match="gmin"):
-        characterise.options(CASES / "characterise_no_gmin.toml")
-
-
-def test_options_set_gmin():
-    assert re.search(r"gmin=\S+", characterise.options())
 
 
 # netlist and LEF
@@ -90,7 +61,7 @@ def test_header_of_the_configured_options(tmp_path):
         "characterisation of rc_follower at ss",
         f".lib {spice.models()} ss",
         ".temp -40",
-        f".option {characterise.options()}",
+        f".option {conditions.options()}",
         f".option {characterise.ACCURACY}",
         f".include {(CASES / 'rc_follower.spice').resolve()}",
     ]
@@ -112,9 +83,9 @@ def test_header_without_gmin(tmp_path):
 
 
 def test_header_takes_the_temperature_of_the_corner(tmp_path):
-    corner = characterise.Corner("tt", "tt", 0.5, 85.0)
+    corner = conditions.Corner("tt", "tt", 0.5, 85.0, conditions.TABLE["tt"])
     rc = Job("rc_follower", corner, {"Y": "A"}, CASES / "rc_follower.spice", CASES / "rc_follower.lef", tmp_path,
-             characterise.options())
+             conditions.options())
     assert rc.header().splitlines()[1:3] == [f".lib {spice.models()} tt", ".temp 85"]
 
 
@@ -229,6 +200,52 @@ def test_tables_take_the_slowest_state_in_both_orders(tmp_path):
         assert arc.delay[edge][1] == pytest.approx([3e-9 * 1.05, 3e-9 * 1.2], rel=1e-9, abs=0)
 
 
+def test_energy_is_shared_among_the_outputs_that_an_edge_switches(tmp_path):
+    pair = {"Y": "A", "Z": "A&B"}
+    netlist = tmp_path / "pair.spice"
+    netlist.write_text(".subckt pair A B Y Z VDDL VSS VPB VNB\nR1 A Y 1Meg\nR2 B Z 1Meg\n.ends\n")
+    cell = job("pair", "tt", tmp_path, netlist=netlist, functions=pair)
+    cell.slews, cell.loads = (5,), (0.0005, 0.002)
+    points = [Point(event, slew, load, 1e-6) for event in characterise.events(cell.inputs, pair)
+              for slew in cell.slews for load in cell.loads]
+
+    # each edge draws its own charge from VDDL at every load, so the supplies charge no output
+    charge = {}
+    measured = {}
+    for index, point in enumerate(points):
+        event = point.event
+        key = (event.pin, event.edge, event.side)
+        charge.setdefault(key, (len(charge) + 1) * 1e-15)
+        delay = 3e-9 if dict(event.side).get("B") == 1 else 2e-9
+        measured[index] = Measured(delay={output: delay for output, _ in event.outputs},
+                                   slew={output: delay for output, _ in event.outputs},
+                                   delivered={**{source: 0.0 for source in cell.sources()}, "vvddl": charge[key]})
+    leak = {key: 0.0 for key in [(0, 0), (0, 1), (1, 0), (1, 1)]}
+    arcs = {(arc.pin, arc.output): arc for arc in characterise.tables(cell, points, measured, leak)}
+
+    # A with B high switches Y and Z, A with B low switches Y alone, and B with A high switches Z alone
+    for edge, output_edge in (("rise", "rise"), ("fall", "fall")):
+        both = 0.5 * charge[("A", edge, (("B", 1),))]
+        assert arcs[("A", "Y")].energy[output_edge][0] == pytest.approx([both / 2] * 2, rel=1e-9, abs=0)
+        assert arcs[("A", "Z")].energy[output_edge][0] == pytest.approx([both / 2] * 2, rel=1e-9, abs=0)
+        assert arcs[("B", "Z")].energy[output_edge][0] == pytest.approx(
+            [0.5 * charge[("B", edge, (("A", 1),))]] * 2, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("rise, fall", [(3e-15, 2e-15), (2e-15, 3e-15)])
+def test_pin_capacitance_of_each_edge(rise, fall):
+    found = characterise.pin_capacitance({"rise": [rise, rise], "fall": [fall]}, 0.5)
+    assert found["rise"] == pytest.approx(rise / 0.5, rel=1e-12, abs=0)
+    assert found["fall"] == pytest.approx(fall / 0.5, rel=1e-12, abs=0)
+    assert found["both"] == pytest.approx((2 * rise + fall) / 3 / 0.5, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("charges", [{"rise": [1e-15]}, {"rise": [1e-15], "fall": []}, {}])
+def test_pin_capacitance_without_an_edge(charges):
+    with pytest.raises(InputError, match="edge to take the pin capacitance from"):
+        characterise.pin_capacitance(charges, 0.5)
+
+
 # figures against a second calculation
 
 def test_rc_delay_and_slew_against_the_closed_form(tmp_path):
@@ -237,7 +254,7 @@ def test_rc_delay_and_slew_against_the_closed_form(tmp_path):
     (arc,) = result.arcs
     assert arc.sense == "positive_unate"
     for row, slew in enumerate(rc.slews):
-        ramp = slew * 1e-9 / (characterise.SLEW_HIGH - characterise.SLEW_LOW)
+        ramp = slew * 1e-9 / (rc.table.slew_high - rc.table.slew_low)
         for column, load in enumerate(rc.loads):
             tau = 1e6 * load * 1e-12
             delay = ramp_response(0.5, ramp, tau) - ramp / 2
@@ -247,14 +264,15 @@ def test_rc_delay_and_slew_against_the_closed_form(tmp_path):
                 assert arc.transition[edge][row][column] == pytest.approx(slew_out, rel=0.02, abs=0)
 
     # the input charges the lightest load through the resistor, and the supplies give nothing
-    assert result.capacitance["A"] == pytest.approx(rc.loads[0] * 1e-12, rel=0.02, abs=0)
+    for edge in ("both", "rise", "fall"):
+        assert result.capacitance["A"][edge] == pytest.approx(rc.loads[0] * 1e-12, rel=0.02, abs=0)
     assert max(abs(value) for edge in ("rise", "fall") for line in arc.energy[edge] for value in line) < 1e-19
 
 
 def test_energy_of_a_known_capacitor(tmp_path):
     inverter = job("bu_inv_1", "tt", tmp_path, netlist=built("bu_inv_1"))
     light, heavy = inverter.loads[0], inverter.loads[-1]
-    points = [Point(event, inverter.slews[0], load, characterise.settle_time("tt", load))
+    points = [Point(event, inverter.slews[0], load, characterise.settle_time(inverter.corner, load))
               for event in characterise.events(inverter.inputs, inverter.functions) for load in (light, heavy)]
     _, raw = characterise.simulate(inverter, [], points, "energy")
     measured = [characterise.measure(inverter, point, entry) for point, entry in zip(points, raw)]
@@ -290,8 +308,8 @@ def leakage_at(tmp_path, options):
 
 
 def test_leakage_holds_at_a_thousandth_of_gmin(tmp_path):
-    configured, lower = leakage_at(tmp_path, {"configured": characterise.options(),
-                                              "lower": lowered(characterise.options())})
+    configured, lower = leakage_at(tmp_path, {"configured": conditions.options(),
+                                              "lower": lowered(conditions.options())})
     assert configured == pytest.approx(lower, rel=0.10, abs=0)
 
 
@@ -308,7 +326,7 @@ def test_transmission_gate_load_is_paid_by_the_input(tmp_path, cell, side, throu
     light, heavy = decoder.loads[0], decoder.loads[-1]
     chosen = [event for event in characterise.events(decoder.inputs, decoder.functions)
               if event.pin == "B" and event.side == (side,)]
-    points = [Point(event, decoder.slews[0], load, characterise.settle_time("tt", load))
+    points = [Point(event, decoder.slews[0], load, characterise.settle_time(decoder.corner, load))
               for event in chosen for load in (light, heavy)]
     _, raw = characterise.simulate(decoder, [], points, "pass")
     measured = [characterise.measure(decoder, point, entry) for point, entry in zip(points, raw)]

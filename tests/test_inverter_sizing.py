@@ -94,7 +94,7 @@ def test_bad_output_is_refused(case, message):
 
 def test_deck_of_a_corner():
     deck = sizing.deck(REFERENCE, NETLIST, "ss")
-    assert deck.splitlines()[1:4] == spice.header("ss").splitlines()
+    assert deck.splitlines()[1:4] == spice.header("ss", sizing.GMIN).splitlines()
     assert not spice.PLACEHOLDER.search(deck)
 
 
@@ -136,7 +136,7 @@ def test_leakage_with_a_high_against_lone_pfets(bench_tt, tmp_path):
 
     deck = "\n".join([
         "lone pfets of the inverter, gate high",
-        spice.header("tt"),
+        spice.header("tt", sizing.GMIN),
         f"vsupply supply 0 {sizing.VDDL}",
         f"vgate gate 0 {sizing.VDDL}",
         *devices,

@@ -1,7 +1,10 @@
+import subprocess
+import sys
+
 import pytest
 
-from bulvgen import lef, liberty
-from bulvgen.characterise import SUPPLIES, Arc, Corner, Result
+from bulvgen import cells, conditions, lef, liberty
+from bulvgen.characterise import Arc, Result
 from bulvgen.errors import InputError
 
 # the table index is in ns and pF, as the characteriser keeps it; every other figure is in SI units
@@ -11,13 +14,16 @@ DELAY = {"rise": [[2.5e-11, 6.1e-11], [3.3e-11, 7.4e-11]], "fall": [[1.8e-11, 4.
 TRANSITION = {"rise": [[3e-11, 9e-11], [4e-11, 1e-10]], "fall": [[2e-11, 7e-11], [3e-11, 8e-11]]}
 ENERGY = {"rise": [[1.2e-15, 1.4e-15], [1.6e-15, 1.9e-15]], "fall": [[8e-16, 9e-16], [1.1e-15, 1.3e-15]]}
 LEAKAGE = {"!A": 2.5e-12, "A": 3.75e-12}
+CAPACITANCE = {"A": {"both": 1.8e-15, "rise": 1.9e-15, "fall": 1.7e-15}}
 
 
 @pytest.fixture
 def result():
     arc = Arc("A", "Y", "negative_unate", DELAY, TRANSITION, ENERGY)
-    return Result("bu_inv_1", Corner("tt", "tt", 0.5, 25), 1.3818, ["A"], {"Y": "!A"}, SLEWS, LOADS,
-                  {"A": 1.8e-15}, [arc], dict(LEAKAGE), list(SUPPLIES))
+    entry = cells.CELLS["bu_inv_1"]
+    return Result("bu_inv_1", conditions.Corner("tt", "tt", 0.5, 25, conditions.TABLE["tt"]), 1.3818, ["A"],
+                  {"Y": "!A"}, SLEWS, LOADS, CAPACITANCE, [arc], dict(LEAKAGE), cells.supplies(entry),
+                  cells.rails(entry))
 
 
 @pytest.fixture
@@ -60,8 +66,11 @@ def test_area(cell):
 
 
 def test_pin_capacitance_in_pf(cell):
-    assert pin(cell, "A").attributes["direction"] == "input"
-    assert float(pin(cell, "A").attributes["capacitance"]) == pytest.approx(0.0018)
+    attributes = pin(cell, "A").attributes
+    assert attributes["direction"] == "input"
+    assert float(attributes["capacitance"]) == pytest.approx(0.0018)
+    assert float(attributes["rise_capacitance"]) == pytest.approx(0.0019)
+    assert float(attributes["fall_capacitance"]) == pytest.approx(0.0017)
 
 
 def test_output_function(cell):
@@ -93,7 +102,27 @@ def test_leakage_power_in_pw(cell):
 
 
 def test_supply_pins(cell):
-    assert [group.names[0] for group in cell.find("pg_pin")] == list(SUPPLIES)
+    found = {group.names[0]: group.attributes for group in cell.find("pg_pin")}
+    assert list(found) == ["VDDL", "VSS", "VPB", "VNB"]
+    assert [found[name]["pg_type"] for name in found] == ["primary_power", "primary_ground", "nwell", "pwell"]
+    assert {name: found[name].get("related_bias_pin") for name in found} == {
+        "VDDL": "VPB", "VSS": "VNB", "VPB": None, "VNB": None}
+
+
+def test_voltage_map(text):
+    assert [line.strip() for line in text.splitlines() if "voltage_map" in line] == [
+        "voltage_map (VDDL, 0.5);", "voltage_map (VSS, 0);", "voltage_map (VPB, 0.5);", "voltage_map (VNB, 0);"]
+
+
+@pytest.mark.parametrize("name", ["A", "Y"])
+def test_signal_pin_rails(cell, name):
+    attributes = pin(cell, name).attributes
+    assert (attributes["related_power_pin"], attributes["related_ground_pin"]) == ("VDDL", "VSS")
+
+
+def test_power_down_function(cell):
+    assert pin(cell, "Y").attributes["power_down_function"] == "(!VDDL + VSS)"
+    assert "power_down_function" not in pin(cell, "A").attributes
 
 
 @pytest.mark.parametrize("kind, name", [("lu_table_template", "delay_template"),
@@ -164,3 +193,9 @@ def test_table_value_not_a_number(body):
 def test_table_without_values(body):
     with pytest.raises(InputError, match="has no values"):
         liberty.values(table(body), "test")
+
+
+def test_writer_does_not_load_the_characteriser():
+    probe = "import sys, bulvgen.liberty; print(sorted(name for name in sys.modules if name.startswith('bulvgen')))"
+    run = subprocess.run([sys.executable, "-c", probe], capture_output=True, text=True, check=True)
+    assert run.stdout.split() == ["['bulvgen',", "'bulvgen.errors',", "'bulvgen.liberty']"]

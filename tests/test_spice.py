@@ -45,7 +45,7 @@ def test_figures_printed_twice_differently(first, second):
 
 def test_header_unknown_corner():
     with pytest.raises(SimulationError, match="ff"):
-        spice.header("ff")
+        spice.header("ff", "1e-18")
 
 
 def test_models_without_pdk_root(monkeypatch):
@@ -77,17 +77,22 @@ def test_fill_value_without_place():
 
 def test_fill_header_without_place():
     with pytest.raises(SimulationError, match="no place for HEADER"):
-        spice.fill("vin in 0 0.5\n", {}, "tt")
+        spice.fill("vin in 0 0.5\n", {}, "tt", "1e-18")
 
 
 def test_fill_header_given_twice():
     with pytest.raises(SimulationError, match="both by a corner and as a value"):
-        spice.fill("title\n@HEADER@\n", {"HEADER": ".temp 25"}, "tt")
+        spice.fill("title\n@HEADER@\n", {"HEADER": ".temp 25"}, "tt", "1e-18")
 
 
 def test_fill_unknown_corner():
     with pytest.raises(SimulationError, match="unknown corner 'ff'"):
-        spice.fill("title\n@HEADER@\n", {}, "ff")
+        spice.fill("title\n@HEADER@\n", {}, "ff", "1e-18")
+
+
+def test_fill_header_without_gmin():
+    with pytest.raises(SimulationError, match="names no gmin"):
+        spice.fill("title\n@HEADER@\n", {}, "tt")
 
 
 @pytest.mark.parametrize("corner, temperature", [("tt", "25"), ("ss", "-40")])

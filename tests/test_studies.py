@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from bulvgen import characterise, spice, studies
+from bulvgen import conditions, spice, studies
 from bulvgen.studies import BenchError, Change, Settled, Side, Waves
 from conftest import ramp_response, ramp_share
 
@@ -42,7 +42,7 @@ def bench_front(period="5u"):
 def known(tmp_path_factory):
     folder = tmp_path_factory.mktemp("known")
     lines = bench_front().splitlines()
-    deck = "\n".join([lines[0], spice.header("tt"), f".option {characterise.options()}", f".param vdd={VDD}",
+    deck = "\n".join([lines[0], spice.header("tt", conditions.floor(conditions.options())), f".param vdd={VDD}",
                       f".include {ROOT / 'cells' / 'bu_inv_1.spice'}"] + lines[1:]) + "\n"
     deck += (CASES / "compare_cmos_known.sp").read_text()
     spice.run(deck, folder, "known")

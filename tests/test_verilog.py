@@ -2,9 +2,9 @@ import dataclasses
 
 import pytest
 
-from bulvgen import cells, lef, liberty, verilog
+from bulvgen import cells, conditions, lef, liberty, verilog
 from bulvgen.__main__ import main
-from bulvgen.characterise import SUPPLIES, Arc, Corner, Result
+from bulvgen.characterise import Arc, Result
 from bulvgen.errors import InputError
 
 # three loads so that the middle column is one load; rise and fall differ everywhere
@@ -17,13 +17,16 @@ TRANSITION = {"rise": [[3e-11, 6e-11, 1.2e-10], [4e-11, 7e-11, 1.3e-10]],
 ENERGY = {"rise": [[1.2e-15, 1.3e-15, 1.4e-15], [1.5e-15, 1.6e-15, 1.7e-15]],
           "fall": [[8e-16, 9e-16, 1e-15], [1.1e-15, 1.2e-15, 1.3e-15]]}
 INVERTER = {"Y": "!A"}
+SUPPLIES = ["VDDL", "VSS", "VPB", "VNB"]
 
 
 @pytest.fixture
 def result():
     arc = Arc("A", "Y", "negative_unate", DELAY, TRANSITION, ENERGY)
-    return Result("bu_inv_1", Corner("tt", "tt", 0.5, 25), 1.3818, ["A"], dict(INVERTER), SLEWS, LOADS,
-                  {"A": 1.8e-15}, [arc], {"!A": 2.5e-12, "A": 3.75e-12}, list(SUPPLIES))
+    entry = cells.CELLS["bu_inv_1"]
+    return Result("bu_inv_1", conditions.Corner("tt", "tt", 0.5, 25, conditions.TABLE["tt"]), 1.3818, ["A"],
+                  dict(INVERTER), SLEWS, LOADS, {"A": {"both": 1.8e-15, "rise": 1.8e-15, "fall": 1.8e-15}}, [arc],
+                  {"!A": 2.5e-12, "A": 3.75e-12}, cells.supplies(entry), cells.rails(entry))
 
 
 def written(folder, result):

@@ -2,7 +2,7 @@ import re
 import sys
 from pathlib import Path
 
-from bulvgen import spice
+from bulvgen import conditions, spice
 from bulvgen.spice import SimulationError
 
 HERE = Path(__file__).resolve().parent
@@ -25,7 +25,7 @@ def main():
         show(spice.run(energy, BUILD, "input_energy"), MEASURES)
 
         template = (HERE / "input_device.sp").read_text()
-        for corner in spice.CORNERS:
+        for corner in conditions.corners():
             print(f"{corner}:")
             show(spice.run(spice.fill(template, {}, corner, GMIN), BUILD, f"device_{corner}"), SWEEP)
     except (SimulationError, OSError) as error:

@@ -31,6 +31,7 @@ The library is signed off only when the last line of the sign-off run reads SIGN
 | Netgen | LVS |
 | KLayout | the kit's DRC deck, and merging the cells' GDS into the routed block |
 | OpenROAD | placing and routing the block |
+| OpenSTA (`sta`) | the tests that read the Liberty as a power tool does |
 | ngspice | every simulation |
 | `signoff` | the project's sign-off tool, which comes with the machine |
 
@@ -40,7 +41,7 @@ The library is signed off only when the last line of the sign-off run reads SIGN
 
 | path | holds |
 |---|---|
-| bulvgen/ | the generator, with its template, device primitives, layout engine and router, the cell descriptions and the cell registry, GDS and LEF writers, the characteriser, the Liberty and Verilog writers and the analysis of the decoder benches |
+| bulvgen/ | the generator, with its template, device primitives, layout engine and router, the cell descriptions and the cell registry with its supply table, GDS and LEF writers, the characterisation conditions, the characteriser, the Liberty and Verilog writers, the comparison of OpenSTA power with ngspice and the analysis of the decoder benches |
 | cells/ | the hand-written schematic of each cell |
 | lef/ | the committed LEF views |
 | lib/ | the committed Liberty, a file for each logic cell in lib/tt/ and lib/ss/ |
