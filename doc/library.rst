@@ -617,7 +617,7 @@ Energy in a power tool
 
 ``tests/test_power.py`` reads the Liberty as a power tool does. OpenSTA's ``report_power`` times one bu_dec2to4_1 whose inputs are driven by two bu_inv_1, with a 60 ns slew at the drivers' inputs, 4 fF on every output, A held low and B rising and falling once in each 8 us period. ngspice simulates the same circuit on the extracted cells with every cell on supplies of its own. The decoder's internal energy in the simulation is what its supplies deliver over the period, less its leakage and less C·V² for D0, which its VDDL charges. D1 takes its charge from B's driver through the transmission gate, which a second run with 10 fF loads shows. The test requires both the decoder's internal energy and the design's whole energy to agree within 5%.
 
-.. list-table:: Energy per period, OpenSTA against ngspice, from the test's run on the committed Liberty
+.. list-table:: Energy per period, OpenSTA against ngspice, from a run of the test's circuit on the committed Liberty
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -723,7 +723,7 @@ A cell enters the library in five places. The cell registry, ``CELLS`` in ``bulv
    * - schematic
      - ``cells/CELL.spice``, written by hand, with its subcircuit ports in the registry's order
    * - registry
-     - an entry of ``CELLS`` with the builder, each port with its direction and use, the LEF class, the Liberty function of each output, and whether the block must place the cell
+     - an entry of ``CELLS`` with the builder, each port with its direction and use, the LEF class, the Liberty function of each output, and whether the block must place the cell. A cell whose supplies or pin rails differ from the library's adds its own supply entries and rails, as the section Supply pins describes
    * - configuration
      - the cell's name in the ``[library]`` cells list of ``signoff/bulvgen.toml`` and a ``[[cell]]`` entry with its ports in the registry's order. The cell's row in ``signoff/pending`` is removed
    * - block
