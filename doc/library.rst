@@ -636,7 +636,7 @@ Energy in a power tool
 
 Neither side counts the ideal sources on the drivers' inputs. OpenSTA charges the switching energy of D1 to the decoder, although B's driver pays for it, so the decoder's own total differs by a factor of 1.7 while the design's total agrees. That comparison stays in the test as an expected failure. When every output group held the whole edge, OpenSTA read 0.883 fJ of internal energy for the decoder, 2.03 times the simulation.
 
-Sign-off's arcs check passes every energy item of the three cells. It passed the groups that held the whole edge as well, so it does not judge the share, and ``signoff/pending`` lists that with this test standing in. On the edge of B with A low, sign-off still removes C·V² for both outputs where the cell's supplies charge only D0, and reads 0.3251 fJ for the edge where the characteriser finds 0.45 fJ, and the item passes.
+Sign-off's arcs check passes every energy item of the three cells. It passed all but two of the groups that held the whole edge as well, among them D1 from A of bu_dec2to4_1 at 1.511 fJ where the group now holds 0.7553 fJ, so it does not judge the share, and ``signoff/pending`` lists that with this test standing in. On the edge of B with A low, sign-off still removes C·V² for both outputs where the cell's supplies charge only D0, and reads 0.3251 fJ for the edge where the characteriser finds 0.45 fJ, and the item passes.
 
 Build flow
 ==========
