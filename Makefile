@@ -6,17 +6,23 @@ CELLS := $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' $(CONFIG) | tr -d '",')
 PDK ?= sky130A
 TECH_LEF := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 LAYER_MAP := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).map
-BLOCK_SEED := 1
 LIBRARY_BLOCK := block/bu_block.v
+LIBRARY_TOP := bu_block
 BLOCK_NETLIST ?= $(LIBRARY_BLOCK)
-BLOCK_TOP ?= bu_block
-BLOCK_SITES ?= 40
-BLOCK_ROWS ?= 4
+BLOCK_TOP ?= $(LIBRARY_TOP)
+BLOCK_SITES ?=
+BLOCK_ROWS ?=
 BLOCK_UTILISATION ?=
+BLOCK_SEED ?= 1
 
-.PHONY: all tools gds lef extract lib verilog block views test check signoff devices inverter-sizing studies clean
+# a user's block goes to a folder of its own, so that build/block stays the library's block that sign-off judges
+LIBRARY_OWN := $(and $(filter $(abspath $(LIBRARY_BLOCK)),$(abspath $(BLOCK_NETLIST))),$(filter $(LIBRARY_TOP),$(BLOCK_TOP)))
+BLOCK_OUT := $(if $(LIBRARY_OWN),build/block,build/block/$(BLOCK_TOP))
+BLOCK_SIZE := --sites "$(BLOCK_SITES)" --rows "$(BLOCK_ROWS)" --utilisation "$(BLOCK_UTILISATION)"
 
-all: tools gds lef extract lib verilog block
+.PHONY: all tools gds lef extract lib verilog block-netlist block views test check signoff devices inverter-sizing studies clean
+
+all: tools block-netlist gds lef extract lib verilog block
 
 $(PY): pyproject.toml
 	$(PYTHON3) -m venv $(VENV)
@@ -43,18 +49,18 @@ lib: extract lef
 verilog: lib
 	$(PY) -m bulvgen verilog
 
-# placed and routed with OpenROAD on the built views, then merged with the cells' GDS
+# the netlist is read and checked before any cell is drawn
 # only the library's own block must use every cell that the registry marks for it
-block: gds lef
-	$(PY) -m bulvgen block-cells --netlist $(BLOCK_NETLIST) --top $(BLOCK_TOP) $(if $(filter $(abspath $(LIBRARY_BLOCK)),$(abspath $(BLOCK_NETLIST))),--every-cell)
-	mkdir -p build/block
-	$(PY) -m bulvgen block-grid > build/block/grid.env
-	TECH_LEF=$(TECH_LEF) CELL_LEFS="build/lef/unitbu.lef $(CELLS:%=build/lef/%.lef)" BLOCK_OUT=build/block \
-	  BLOCK_NETLIST=$(BLOCK_NETLIST) BLOCK_TOP=$(BLOCK_TOP) BLOCK_SITES=$(BLOCK_SITES) BLOCK_ROWS=$(BLOCK_ROWS) \
-	  BLOCK_UTILISATION=$(BLOCK_UTILISATION) TAP_PITCH=$$($(PY) -m bulvgen tap-pitch bu_tap) BLOCK_SEED=$(BLOCK_SEED) \
-	  env $$(cat build/block/grid.env) openroad -exit -no_init block/block.tcl > build/block/openroad.log 2>&1 \
-	  || { tail -20 build/block/openroad.log; exit 1; }
-	klayout -b -r block/merge.py -rd def_file=build/block/6_final.def -rd gds_out=build/block/6_final.gds \
+block-netlist: $(PY)
+	$(PY) -m bulvgen block-netlist --netlist $(BLOCK_NETLIST) --top $(BLOCK_TOP) --folder $(BLOCK_OUT) $(BLOCK_SIZE) \
+	  $(if $(LIBRARY_OWN),--every-cell)
+
+# placed and routed with OpenROAD on the built views, then merged with the cells' GDS
+block: block-netlist gds lef
+	$(PY) -m bulvgen block-route --top $(BLOCK_TOP) --folder $(BLOCK_OUT) $(BLOCK_SIZE) --seed $(BLOCK_SEED) \
+	  --tech-lef $(TECH_LEF) --lef build/lef/unitbu.lef $(CELLS:%=build/lef/%.lef) > $(BLOCK_OUT)/route.log 2>&1 \
+	  || { tail -25 $(BLOCK_OUT)/route.log; exit 1; }
+	klayout -b -r block/merge.py -rd def_file=$(BLOCK_OUT)/6_final.def -rd gds_out=$(BLOCK_OUT)/6_final.gds \
 	  -rd gds_files="$(CELLS:%=build/gds/%.gds)" -rd lef_files="$(TECH_LEF) build/lef/unitbu.lef $(CELLS:%=build/lef/%.lef)" \
 	  -rd layer_map=$(LAYER_MAP)
 

@@ -41,16 +41,9 @@ set layers {li1 met1 met2 met3 met4 met5}
 foreach layer $layers {
   set tracks($layer) [lengths [string toupper $layer]_TRACKS 4]
 }
-set seed [setting BLOCK_SEED]
-if {[info exists ::env(BLOCK_UTILISATION)] && [string trim $::env(BLOCK_UTILISATION)] ne ""} {
-  set utilisation $::env(BLOCK_UTILISATION)
-  if {![string is double -strict $utilisation] || $utilisation <= 0 || $utilisation >= 1} {
-    error "BLOCK_UTILISATION is $utilisation, not a fraction between 0 and 1"
-  }
-} else {
-  set sites [count BLOCK_SITES]
-  set rows [count BLOCK_ROWS]
-}
+set seed [count BLOCK_SEED]
+set sites [count BLOCK_SITES]
+set rows [count BLOCK_ROWS]
 
 read_lef $tech_lef
 foreach lef $cell_lefs {
@@ -58,33 +51,6 @@ foreach lef $cell_lefs {
 }
 read_verilog $netlist
 link_design $top
-
-# core size for a target utilisation
-# whole sites and rows, near square, so that the die stays on the site grid
-# a row also holds the widest cell between the taps that close its ends
-proc cell_area {} {
-  set dbu [[ord::get_db_tech] getDbUnitsPerMicron]
-  set area 0.0
-  foreach inst [[ord::get_db_block] getInsts] {
-    set master [$inst getMaster]
-    set area [expr {$area + double([$master getWidth]) * [$master getHeight] / $dbu / $dbu}]
-  }
-  return $area
-}
-proc widest {} {
-  set width 0
-  foreach inst [[ord::get_db_block] getInsts] {
-    set width [expr {max($width, [[$inst getMaster] getWidth])}]
-  }
-  return [expr {double($width) / [[ord::get_db_tech] getDbUnitsPerMicron]}]
-}
-if {[info exists utilisation]} {
-  set core [expr {[cell_area] / $utilisation}]
-  set rows [expr {max(1, int(round(sqrt($core) / $row_height)))}]
-  set sites [expr {int(ceil($core / ($rows * $row_height) / $site_width - 1e-9))}]
-  set tap [expr {double([[[ord::get_db] findMaster bu_tap] getWidth]) / [[ord::get_db_tech] getDbUnitsPerMicron]}]
-  set sites [expr {max($sites, int(ceil(([widest] + 2 * $tap) / $site_width - 1e-9)))}]
-}
 
 # floorplan, the core six sites and one row in from the die edge
 set core_x [expr {6 * $site_width}]
@@ -120,10 +86,9 @@ add_pdn_connect -grid grid -layers {met1 met4}
 pdngen
 
 # placement
-# the target density stays above what the cells and taps fill, or the global placer refuses it
-set filled [expr {[cell_area] / ($core_width * $core_height)}]
+# where the cells and taps fill more than the target density, the global placer raises it and warns (GPL-0302)
 place_pins -hor_layers met3 -ver_layers met2
-global_placement -density [expr {min(1.0, max(0.6, $filled + 0.05))}]
+global_placement -density 0.6
 detailed_placement
 filler_placement {bu_fill_2 bu_fill_1}
 check_placement -verbose

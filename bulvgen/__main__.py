@@ -6,7 +6,7 @@ from pathlib import Path
 from bulvgen import block, cells, characterise, conditions, gds, lef, template, verilog
 from bulvgen.errors import InputError
 
-TOOLS = ("ngspice", "magic", "netgen", "klayout", "openroad", "sta", "signoff")
+TOOLS = ("ngspice", "magic", "netgen", "klayout", "openroad", "sta", "yosys", "signoff")
 
 
 def check_tools(names, which=shutil.which):
@@ -26,7 +26,7 @@ def check_taps(tech, tap, drawn):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bulvgen")
-    parser.add_argument("step", choices=("gds", "lef", "liberty", "verilog", "tools", "tap-pitch", "block-cells", "block-grid"))
+    parser.add_argument("step", choices=("gds", "lef", "liberty", "verilog", "tools", "tap-pitch", "block-netlist", "block-route"))
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     parser.add_argument("--out", default="build", help="build folder")
     parser.add_argument("--kit", default=None, help="process kit under PDK_ROOT (default: $PDK or sky130A)")
@@ -35,6 +35,13 @@ def main(argv=None):
     parser.add_argument("--every-cell", action="store_true",
                         help="require every cell the registry marks for the block, as the library's own block does")
     parser.add_argument("--script", default="block/block.tcl", help="the block's OpenROAD script")
+    parser.add_argument("--folder", default="build/block", help="the block's build folder")
+    parser.add_argument("--sites", default="", help="core width in sites (default: the library block's)")
+    parser.add_argument("--rows", default="", help="core height in rows (default: the library block's)")
+    parser.add_argument("--utilisation", default="", help="fraction of the core that the cells fill, instead of sites and rows")
+    parser.add_argument("--seed", default="1", help="seed of the detailed router")
+    parser.add_argument("--tech-lef", default=None, help="the kit's technology LEF")
+    parser.add_argument("--lef", nargs="*", default=[], help="the site and cell LEF files")
     parser.add_argument("--corner", action="append", help="corner to characterise (default: every locked corner)")
     parser.add_argument("--jobs", type=int, default=None, help="characterisation workers (default: one per core)")
     args = parser.parse_args(argv)
@@ -44,16 +51,35 @@ def main(argv=None):
             print("tools found: " + ", ".join(TOOLS))
             return 0
 
-        if args.step == "block-cells":
-            unused = block.unused_cells(args.netlist, args.top, args.script)
+        if args.step == "block-netlist":
+            block.size_settings(args.sites, args.rows, args.utilisation)
+            module = block.read_netlist(args.netlist, args.top, args.folder)
+            block.check_netlist(module, args.netlist)
+            unused = block.unused_cells(module, args.script)
             if unused and args.every_cell:
                 raise InputError(f"the block does not use {', '.join(unused)}: add each to {args.netlist} or to the script's inserted cells")
             print("the block uses every library cell" if not unused else "the block uses library cells only")
             return 0
 
-        if args.step == "block-grid":
-            for name, value in block.grid().items():
-                print(f"{name}={value}")
+        if args.step == "block-route":
+            size = block.size_settings(args.sites, args.rows, args.utilisation)
+            module = block.top_module(Path(args.folder) / "netlist.json", args.top)
+            sizes = block.lef_sizes(args.lef)
+            shapes = block.shapes_of(block.instances(module), sizes)
+            master = block.tap_master(args.script)
+            tap = cells.build(master)
+            pitch = check_taps(template.tech_file(kit=args.kit), tap, [tap])
+            distance = block.tapcell_distance(pitch)
+            if size.utilisation:
+                plans = block.floorplans(shapes, size.utilisation, distance, sizes[master][0])
+            else:
+                plans = [block.Floorplan(size.sites, size.rows)]
+                block.check_fixed(shapes, plans[0], distance, sizes[master][0])
+            if not args.tech_lef:
+                raise InputError("block-route needs the kit's technology LEF (--tech-lef)")
+            settings = {"TECH_LEF": args.tech_lef, "CELL_LEFS": " ".join(args.lef), "TAP_PITCH": f"{pitch / 1000:.2f}",
+                        "BLOCK_SEED": args.seed}
+            block.route(args.folder, args.top, plans, settings, args.script)
             return 0
 
         out = Path(args.out)

@@ -283,6 +283,7 @@ def build(name):
     contacts.check_landing(cell)
     contacts.check_implants(cell)
     contacts.check_pin_shapes(cell)
+    contacts.check_pin_labels(cell)
     return cell
 
 

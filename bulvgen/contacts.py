@@ -12,6 +12,8 @@ IMPLANT_RULES = {"nsdm": "nsd.5a", "psdm": "psd.5a"}
 
 PIN_DRAWINGS = {"li1.pin": "li1", "met1.pin": "met1", "nwell.pin": "nwell"}
 
+LABEL_PINS = {"li1.label": "li1.pin", "met1.label": "met1.pin", "nwell.label": "nwell.pin", "pwell.label": "pwell.pin"}
+
 
 def overlaps(rect, other):
     return rect.x0 < other.x1 and other.x0 < rect.x1 and rect.y0 < other.y1 and other.y0 < rect.y1
@@ -104,3 +106,33 @@ def check_pin_shapes(cell):
             raise InputError(f"{cell.name}: {layer} at ({x}, {y}) nm has no drawing layer to be checked against")
         elif not covered(rect, cell.on(PIN_DRAWINGS[layer])):
             raise InputError(f"{cell.name}: {layer} at ({x}, {y}) nm is not wholly on {PIN_DRAWINGS[layer]}")
+
+
+def holds(rect, label):
+    return rect.x0 <= label.x <= rect.x1 and rect.y0 <= label.y <= rect.y1
+
+
+def check_pin_labels(cell):
+    """Refuse a label that sits on no pin shape of its own layer, and a pin shape that holds no label or more than one.
+
+    Magic makes a port of a label only where a pin shape of its layer lies under it.  A label on the edge of its pin
+    shape counts, since Magic still makes a port of it there."""
+    for label in cell.labels:
+        where = f"{label.layer} {label.text} at ({label.x}, {label.y}) nm"
+        if label.layer not in LABEL_PINS:
+            raise InputError(f"{cell.name}: {where} has no pin layer to be checked against")
+        if not any(holds(rect, label) for rect in cell.on(LABEL_PINS[label.layer])):
+            raise InputError(f"{cell.name}: {where} is not on a {LABEL_PINS[label.layer]} shape")
+
+    label_layers = {pin: label for label, pin in LABEL_PINS.items()}
+    for layer, rect in cell.shapes:
+        if not layer.endswith(".pin"):
+            continue
+        x, y = rect.centre
+        if layer not in label_layers:
+            raise InputError(f"{cell.name}: {layer} at ({x}, {y}) nm has no label layer to be checked against")
+        texts = [label.text for label in cell.labels if label.layer == label_layers[layer] and holds(rect, label)]
+        if not texts:
+            raise InputError(f"{cell.name}: {layer} at ({x}, {y}) nm holds no {label_layers[layer]}")
+        if len(texts) > 1:
+            raise InputError(f"{cell.name}: {layer} at ({x}, {y}) nm holds {len(texts)} labels, {' and '.join(texts)}")

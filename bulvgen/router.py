@@ -232,11 +232,13 @@ def place_contacts(cell, width, groups, slots, columns, channel, plan, pins):
 
 
 def bar_shapes(group, x, y):
-    """Poly along the contact row joining the strips of a group and its contact.
+    """Poly along the contact row joining the strips of a group and its contact, where the pad alone does not.
 
     The bar is as tall as the contact's pad, so that pad, bar and strips leave no notch between them."""
     xs = [rects[0].x0 for rects in group.strips] + [rects[0].x1 for rects in group.strips]
     x0, x1 = min(xs + [x - PAD_POLY[0]]), max(xs + [x + PAD_POLY[0]])
+    if (x0, x1) == (x - PAD_POLY[0], x + PAD_POLY[0]):
+        return []
     return [("poly", Rect(x0, y - PAD_POLY[1], x1, y + PAD_POLY[1]), group.net)]
 
 
@@ -471,7 +473,8 @@ def place_pin(cell, width, net, plan):
     if not candidates:
         raise RoutingError(f"{cell}: no room for pin {net} on a site centre")
     pin = min(candidates, key=lambda candidate: candidate[:4])[-1]
-    plan.add([("li1", pin, net)])
+    if pin not in own:
+        plan.add([("li1", pin, net)])
     return pin
 
 

@@ -30,7 +30,7 @@ Findings of the design review
      - Leakage of any cell at ss. The simulator's default conductance floor adds a junction current about fifty times the true off current, so leakage figures and the floating-input bench would measure the simulator rather than the cell.
      - medium
      - The characteriser and every sign-off simulation use the gmin of the ``[spice]`` options of the sign-off configuration, now 1e-18 S, a million times below the default. The plan's device table was taken again at a still lower floor. The inverter sizing study ran at 1e-15 S, as its section in the library reference states.
-     - The characteriser's test ``test_leakage_holds_at_a_thousandth_of_gmin`` compares every leakage state of bu_dec2to4_1 at ss with a run at a floor a thousand times lower and requires 10%. At 1e-15 S the floor was several times the leakage of every decoder state at ss, so the ``[spice]`` options and the characteriser now share a floor of 1e-18 S, at which the test passes. The same comparison at 1e-15 S stays in the tests as ``test_leakage_at_the_former_floor``, a strict expected failure.
+     - The characteriser's test ``test_leakage_holds_at_a_thousandth_of_gmin`` compares every leakage state of bu_dec2to4_1 at ss with a run at a floor a thousand times lower and requires 10%. At 1e-15 S the floor was several times the leakage of every decoder state at ss, so the ``[spice]`` options and the characteriser now share a floor of 1e-18 S, at which the test passes. A sign-off run that printed each leakage state at both floors gave 0.0711 fW at 1e-18 S against 2.305 fW at 1e-15 S for bu_dec2to4_1 with both inputs low at ss, and 0.1156 fW against 0.6142 fW for bu_inv_1 with A high. At tt the two floors differed by under 1% in every state that it printed. The same comparison at 1e-15 S stays in the tests as ``test_leakage_at_the_former_floor``, a strict expected failure.
    * - 4
      - The input capacitance of any pin that feeds a pass device, such as B of both decoders. Through an open transmission gate the pin sees the output load, so a figure taken at the middle load differs from the sign-off tool's figure at the lightest load by more than its tolerance.
      - medium
@@ -97,7 +97,7 @@ Each case was checked with the shortest simulation that shows it, at device leve
 Findings of the third review of the plan
 ========================================
 
-The third review read the plan's block flow for a user's netlist and its Liberty changes. Findings 13 to 15 concern the block flow and are answered with it.
+The third review read the plan's block flow for a user's netlist and its Liberty changes.
 
 .. list-table::
    :header-rows: 1
@@ -108,6 +108,21 @@ The third review read the plan's block flow for a user's netlist and its Liberty
      - severity
      - fix
      - covering test or run
+   * - 13
+     - A two-row shifter counted as a one-row cell of its width. Inner rows carry a tap every 64 sites at staggered places, so a pair of rows leaves at most 30 sites free in both rows. A 20-site shifter has fewer places than a count of rows gives, and a two-row cell of 31 sites or more has none at any core size.
+     - high
+     - The block step counts two-row cells on ``unitbu2`` row pairs with the taps of both rows, from a model of ``tapcell`` that a test compares with OpenROAD. It stops with a message when a cell is wider than the widest place of its height, 62 sites in one row and 30 in two.
+     - ``test_places_of_a_two_row_cell_by_hand``, ``test_widest_place``, ``test_cell_with_no_place_at_any_size_fails`` and ``test_taps_where_tapcell_puts_them`` in ``tests/test_block.py``. The template test on bu_lsup_1 and bu_lsup_4 waits for those cells, which ``signoff/pending`` lists.
+   * - 14
+     - The core stops growing when places equal instances. Seven decoders at 0.7 utilisation failed detailed placement (DPL-0036).
+     - medium
+     - The core grows until every cell width has a spare place and the cells fill at most 90% of the free sites. Where detailed placement still fails, the step takes the next core and runs again, three times at most. Here an exact fit of seven decoders on 60 sites by 3 rows placed in one run, while six decoders failed on 40 sites by 5 rows with a spare place, so the retry stays.
+     - ``test_exact_fit_is_not_enough``, ``test_fill_limit``, the seven-decoder case of ``test_decoders_alone_route_at_0_7``, ``test_failed_placement_routes_on_the_next_plan`` and the retry tests with a stand-in for OpenROAD, all in ``tests/test_block.py``.
+   * - 15
+     - Yosys writes constants as ``1'b0`` or an assign of ``1'h0``. OpenROAD links them as a net with no driver, and the gate on it floats, with an undefined output and crowbar current at 0.5 V.
+     - medium
+     - Until bu_conb_1 exists, the block step refuses a constant on a cell input or a port, and also a cell input that is not connected or whose net nothing drives.
+     - The constant cases of ``test_netlist_that_would_float_a_gate_fails`` and ``test_constant_fails_before_any_cell_is_drawn`` in ``tests/test_block.py``. Tie cells inserted before sizing wait for bu_conb_1.
    * - 16
      - One supply table for the library cannot describe a level shifter. Its output's ``power_down_function`` taken from its own supply would name VDDH alone, although the output does not follow its input while VDDL is off, and a shifter that taps its own wells has no VPB, so a ``related_bias_pin`` to VPB on VDDL would name a pin that the cell lacks.
      - low
@@ -131,3 +146,43 @@ Findings of the reviews of the built library
      - medium
      - The characteriser shares each edge's internal energy equally among the output groups that the edge switches.
      - ``test_decoder_internal_energy`` and ``test_design_energy`` in ``tests/test_power.py`` require OpenSTA to agree with ngspice within 5% on the decoder's internal energy and on the whole design. ``test_energy_is_shared_among_the_outputs_that_an_edge_switches`` in ``tests/test_characterise.py`` checks the share on a made-up cell whose edges switch one or two outputs.
+   * - 2
+     - Six or seven decoders alone at BLOCK_UTILISATION 0.7. The sizing checked only that one 18-site cell fits in a row, so every row between its end caps and taps held one decoder, one place short of the netlist, and detailed placement failed (DPL-0036).
+     - high
+     - The block step counts the places of every cell width between taps and end caps, as finding 14 of the third review describes.
+     - ``test_decoders_alone_route_at_0_7`` routes both netlists at 0.7 in ``tests/test_block.py``.
+   * - 3
+     - A dense 60-cell block of decoders and inverters at 84.7% utilisation placed with three netlist seeds under the fixed target density of 0.6, and failed with one of them under the target of 0.05 above what the cells and taps fill. The script's comment said that the global placer refuses a lower target, but OpenROAD only warns (GPL-0302) and raises it.
+     - medium
+     - The target is 0.6 again, the comment is gone, and the library reference states the rule. A sweep here of the project's dense netlist with the former core sizing placed it up to utilisation 0.85 under the former target and up to 0.83 under the fixed one, so neither target places every netlist that the other does. With the core sizing of finding 2 and its retry, every utilisation from 0.50 to 0.95 placed.
+     - ``test_dense_netlist_routes_where_the_fixed_target_placed_it`` routes the project's own dense netlist at 0.83 in ``tests/test_block.py``.
+   * - 4
+     - A netlist written by Yosys without ``-noattr``, or a module with a ``parameter`` declaration, was refused by the project's own Verilog reader, although OpenROAD reads both.
+     - medium
+     - Yosys reads the netlist against the library's models and writes the netlist that OpenROAD reads. What Yosys refuses stops the step with Yosys's message.
+     - ``test_netlist_written_by_yosys_with_attributes_passes``, ``test_parameters_and_attributes_pass`` and ``test_netlist_that_yosys_refuses_fails_with_its_message`` in ``tests/test_block.py``.
+   * - 5
+     - BLOCK_UTILISATION given with BLOCK_SITES and BLOCK_ROWS. The sites and rows were dropped without a word.
+     - low
+     - The step stops with a message that names the variables.
+     - ``test_size_settings_refused`` and ``test_conflicting_make_variables_stop_before_the_netlist_is_read`` in ``tests/test_block.py``.
+   * - 6
+     - A netlist error came only after every cell was drawn again, and a user's block replaced the library's own in build/block, so a later sign-off run without ``make block`` judged the user's block as the library's.
+     - medium
+     - The netlist is read and checked before the gds and lef steps. A netlist other than the library's block is built in build/block/TOP/, and the library reference says how a user checks it.
+     - ``test_constant_fails_before_any_cell_is_drawn``, ``test_library_block_is_built_in_build_block``, ``test_user_block_is_built_in_a_folder_of_its_own`` and ``test_library_netlist_under_another_top_is_a_user_block`` in ``tests/test_block.py``.
+   * - 7
+     - Layout mutations of the built GDS that sign-off passes. The VDDL label of bu_dec2to4i_1 moved along its rail off its met1.pin square, and the VDDL met1.pin square of bu_fill_2 deleted with its label kept, pass drc, lvs, lef, abutment, pex and original, while a plain Magic extraction of the GDS then has no VDDL port.
+     - medium
+     - The generator refuses, before any file is written, a label that does not sit on a pin shape of its layer and a pin shape that holds no label or more than one. The row ``library:tool:pin_shape_off_drawing`` of ``signoff/pending`` states the class.
+     - ``test_label_moved_off_its_pin_shape``, ``test_pin_shape_deleted_with_its_label_kept``, ``test_pin_shape_with_two_labels``, ``test_pin_shape_without_label`` and ``test_label_on_the_edge_of_its_pin_shape`` in ``tests/test_contacts.py``.
+   * - 8
+     - Each decoder drew 7 identical poly and li1 polygons twice, and bu_inv_1 one li1 polygon. A poly bar was written where the contact pad alone joined a single strip, and a pin rectangle was added again where it was already a shape of its net.
+     - low
+     - The router writes each shape once. The merged geometry of every layer is unchanged.
+     - ``test_no_layer_holds_a_rectangle_twice`` in ``tests/test_generator.py``, and ``test_contact_pad_alone_joins_a_single_strip`` and ``test_pin_adds_li1_only_where_it_widens_its_net`` in ``tests/test_router.py``.
+   * - 9
+     - The library reference gave wall times of one machine, which no other machine reproduces, and the history of the gmin choice.
+     - low
+     - The reference gives neither. The gmin figures are in finding 3 of the design review above.
+     - Not covered by a test.

@@ -534,7 +534,7 @@ The internal energy of an edge is the energy that the supplies deliver over the 
 
 Leakage is the power delivered by every source, the inputs included, in each static input state. Each state is a ``leakage_power`` group with its ``when``, and ``cell_leakage_power`` is their mean.
 
-The simulator's conductance floor gmin is 1e-18 S in the characteriser and in every sign-off simulation. At the 1e-15 S used before, the floor was several times the whole leakage of a cell at ss. The sign-off run of the section Sign-off prints each leakage state at both floors, and gives 0.0711 fW against 2.305 fW for bu_dec2to4_1 with both inputs low at ss, and 0.1156 fW against 0.6142 fW for bu_inv_1 with A high. At tt the two floors differ by under 1% in every state that it prints. The characteriser's test compares the leakage of every state of bu_dec2to4_1 at ss with a run at a floor a thousand times lower and requires 10%.
+The simulator's conductance floor gmin is 1e-18 S in the characteriser and in every sign-off simulation. The characteriser's test compares the leakage of every state of bu_dec2to4_1 at ss with a run at a floor a thousand times lower and requires 10%.
 
 Figures
 -------
@@ -591,26 +591,7 @@ Verilog models
 Run time
 --------
 
-The characterisation is the longest step of the build. Each decoder job simulates 200 points, and the model load takes about 9 s of each job.
-
-.. list-table:: Wall time of ``python -m bulvgen liberty`` on this machine
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - run
-     - bu_inv_1 jobs
-     - decoder jobs
-     - whole library
-   * - two workers held to two cores with ``taskset -c 0,1`` and ``--jobs 2``, the machine otherwise idle
-     - 10.9 s and 11.6 s
-     - 68.7 s to 81.4 s
-     - 162 s
-   * - one worker per core on all 8 cores, in the ``make views`` run whose files are committed
-     - 16.4 s and 17.5 s
-     - 90.2 s to 96.3 s
-     - 96 s
-
-The run on two cores stands for a CI machine of two cores, on which the characterisation takes under three minutes of the 60 that a CI run may take. Both runs wrote the same Liberty files. A run on two cores while the tests ran beside it took 196 s.
+The characterisation is the longest step of the build. Each decoder job simulates 200 points, and a large share of each job goes into loading the kit's models. A run held to two cores with ``taskset -c 0,1`` and ``--jobs 2`` writes the same Liberty files as a run with one worker on each core.
 
 Energy in a power tool
 ----------------------
@@ -675,8 +656,8 @@ Build flow
      - build/verilog/CELL.v for every cell
    * - block
      - ``make block``
-     - block/, build/lef, build/gds, the kit's technology LEF and layer map
-     - build/block/6_final.def, .odb and .gds
+     - block/, verilog/, build/lef, build/gds, the kit's technology LEF and layer map
+     - build/block/6_final.def, .odb and .gds, or the same under build/block/TOP/ for a user's block
    * - views
      - ``make views``
      - build/lef, build/lib, build/verilog
@@ -686,9 +667,9 @@ Build flow
      - all of the above
      - test results, then build/signoff/bulvgen/report.json
 
-``make`` runs tools, gds, lef, extract, lib, verilog and block for the cells that the sign-off configuration lists. ``make check`` runs the same steps, then the tests and then sign-off. The views step is run by hand, never by CI, and every committed view carries a first line that names its generator.
+``make`` runs tools, block-netlist, gds, lef, extract, lib, verilog and block for the cells that the sign-off configuration lists. ``make check`` runs the same steps, then the tests and then sign-off. The views step is run by hand, never by CI, and every committed view carries a first line that names its generator.
 
-The gds and lef steps build every requested cell and check the tap pitch against each before any file is written. Each cell must also pass four checks of the generator, three of which stand in for gaps of the sign-off tool that ``signoff/pending`` lists.
+The gds and lef steps build every requested cell and check the tap pitch against each before any file is written. Each cell must also pass five checks of the generator, four of which stand in for gaps of the sign-off tool that ``signoff/pending`` lists.
 
 .. list-table:: Checks on every drawn cell
    :header-rows: 1
@@ -704,6 +685,8 @@ The gds and lef steps build every requested cell and check the tap pitch against
      - a tap or diffusion that the cell's own nsdm or psdm does not enclose by nsd.5a or psd.5a (0.125 um) on every side, and one that straddles the nwell edge
    * - pin shapes
      - an li1.pin, met1.pin or nwell.pin shape not wholly on its drawing layer, and a pwell.pin shape that reaches into the nwell
+   * - pin labels
+     - a label that does not sit on a pin shape of its own layer (li1.label on li1.pin, met1.label on met1.pin, nwell.label on nwell.pin and pwell.label on pwell.pin), and a pin shape that holds no label or more than one. A label on the edge of its pin shape is accepted, since Magic still makes a port of it there
 
 An unknown cell, a missing ``PDK_ROOT``, a tech file without readable latch-up rules or a drawing error ends the step with exit status 2 and a message that names the cause. Each file is written beside its target and then renamed, so a failed step leaves no partial file.
 
@@ -768,7 +751,7 @@ The block in ``block/`` puts every row cell of the library into placed and route
      - a_in, b_in
      - ports i0 to i3
 
-``make block`` first runs ``python -m bulvgen block-cells``, which stops the build when the netlist lacks its top module or names a cell that the library does not have. For the library's own block it also stops when a cell that the registry marks for the block is neither in the netlist nor inserted by the script. ``python -m bulvgen block-grid`` then prints the site width, row height, rail width and the track offsets and pitches of li1 to met5 from the template, and OpenROAD runs ``block/block.tcl`` with them in its environment. KLayout runs ``block/merge.py`` last.
+``make block`` runs four steps. ``python -m bulvgen block-netlist`` reads and checks the netlist before any cell is drawn, the gds and lef steps draw the cells, ``python -m bulvgen block-route`` sizes the core and runs ``block/block.tcl`` in OpenROAD, and KLayout runs ``block/merge.py`` last. The route step passes the script the site width, row height, rail width and the track offsets and pitches of li1 to met5 from the template in its environment.
 
 A user's block goes through the same flow with make variables.
 
@@ -781,7 +764,7 @@ A user's block goes through the same flow with make variables.
      - meaning
    * - BLOCK_NETLIST
      - block/bu_block.v
-     - structural Verilog netlist. Instances of modules defined in the same file are hierarchy, and every leaf instance must be a library cell
+     - Verilog netlist of library cells, flat or with hierarchy
    * - BLOCK_TOP
      - bu_block
      - top module of the netlist
@@ -790,12 +773,82 @@ A user's block goes through the same flow with make variables.
      - core size in sites and rows
    * - BLOCK_UTILISATION
      - unset
-     - when set, a fraction between 0 and 1 of the core that the netlist's cells fill. The core is then sized from the cells' area in whole sites and rows, near square, and widened where a row could not hold the widest cell between two taps
+     - when set, the fraction of the core that the netlist's cells should fill, and the core is sized as the section Core size describes. It cannot be given together with BLOCK_SITES or BLOCK_ROWS
    * - BLOCK_SEED
      - 1
      - seed of the detailed router
 
-Only the library's own netlist must use every cell. The die keeps a margin of six sites and one row around the core in both modes. The global placer's target density is 0.6, or 0.05 above what the cells and taps fill where that is more.
+The library's own block, block/bu_block.v with the top module bu_block, is built in build/block, and only it must use every cell that the registry marks for the block. Any other netlist or top module is built in build/block/TOP/, so that build/block always holds the library's block that sign-off judges. The die keeps a margin of six sites and one row around the core.
+
+Netlist
+-------
+
+Yosys reads the netlist with the library's Verilog models from verilog/ as black boxes, runs ``hierarchy -check`` on the top module and ``proc``, and writes the hierarchy back for OpenROAD with ``write_verilog -noattr``. Attributes, parameter declarations and anything else that Yosys reads are therefore accepted. What Yosys refuses, such as a syntax error, a module that is neither in the netlist nor in the library, or a port that a cell lacks, stops the step with Yosys's own message. The step then checks the top module flattened and stops with a message on each of the following.
+
+.. list-table:: Netlists that the block step refuses
+   :header-rows: 1
+   :widths: 35 65
+
+   * - netlist
+     - reason
+   * - logic that is not a library cell, such as ``assign y = a & b``
+     - OpenROAD would have no cell to place for it
+   * - no cell instance
+     - nothing to place
+   * - a constant on a cell input or on a port, written as ``1'b0`` or through an ``assign`` of ``1'h0``
+     - OpenROAD links a constant as a net with no driver, so the gate would float, with an undefined output and crowbar current at 0.5 V. The library has no tie cell yet
+   * - a cell input that is not connected, or whose net nothing drives
+     - the gate would float
+   * - a net with two drivers
+     - the drivers would fight
+   * - BLOCK_UTILISATION together with BLOCK_SITES or BLOCK_ROWS
+     - the two ask for different cores
+   * - the library's block without a cell that the registry marks for it
+     - sign-off's routed check would not see that cell in a row
+
+Core size
+---------
+
+OpenROAD's ``tapcell`` puts bu_tap at both ends of every row and taps between them. With the script's distance of 32 sites, the first and last rows have a tap every 32 sites. The rows between have one every 64 sites, starting at site 32 in even rows and at site 64 in odd rows, counted from 0 at the bottom. A tap that would overlap the end cap moves left to abut it, and one that would start on the end cap is left out. ``block-route`` holds the same rule, and a test compares it with ``tapcell`` on seven cores.
+
+A cell stands in a stretch of sites free of taps and end caps. A one-row cell has at most 62 sites there, between two taps of an inner row. A two-row cell stands on ``unitbu2``, whose rows pair rows 0 and 1, 2 and 3 and so on, and needs a stretch free in both rows of its pair. Since the taps of neighbouring rows are staggered, that stretch is at most 30 sites. The step stops with a message when a cell is wider than this.
+
+When BLOCK_UTILISATION is set, the step takes the cores whose area is at least the cells' area over the utilisation and at most four times that, with a width between half and twice the height. It orders them by area and then by how near square they are, and keeps those that pass the following count. The cells are placed first fit into the free stretches, two-row cells and then wider cells first. Every cell must find a place, a place must be left for one more cell of every width, and the cells may fill at most 90% of the free sites. OpenROAD then runs on the first core that passes. Where detailed placement fails with DPL-0036, the step takes the next core and runs again, three times at most. A spare place does not ensure that the detailed placer finds it. In a run of the retry test, six decoders failed on 40 sites by 5 rows, where each of the two odd rows holds two decoders only when they abut.
+
+When BLOCK_SITES and BLOCK_ROWS give the core, the step only checks that every cell finds a place, and does not retry.
+
+Placement
+---------
+
+The global placer's target density is 0.6. Where the cells and taps need more, OpenROAD raises the target to the least density that it finds feasible and warns (GPL-0302), so no netlist is placed at a higher density than it needs. The run below sized the three test netlists of ``tests/cases`` with each BLOCK_UTILISATION from 0.50 to 0.95 in steps of 0.05, and the dense netlist also at every 0.01 from 0.78 to 0.92. Every run routed with no violation.
+
+.. list-table:: Test netlists sized from a utilisation
+   :header-rows: 1
+   :widths: 28 22 25 25
+
+   * - netlist
+     - cells
+     - runs that took a second core
+     - densest core, and its utilisation
+   * - block_six_decoders.v
+     - 6 decoders
+     - at 0.55
+     - 22 sites by 7 rows, 70.1%
+   * - block_seven_decoders.v
+     - 7 decoders
+     - at 0.50
+     - 22 sites by 8 rows, 71.6%
+   * - block_dense.v
+     - 12 decoders and 48 bu_inv_1
+     - none
+     - 63 sites by 7 rows, 81.6%
+
+From 0.75 up for the decoders alone, and from 0.82 up for the dense netlist, every utilisation gives the densest core, because a denser one would leave no spare place or fill more than 90% of the free sites.
+
+Checking a user's block
+-----------------------
+
+The library's sign-off configuration judges only the library's block. A user checks a block of their own with a copy of ``signoff/bulvgen.toml`` whose ``[routed]`` entry names build/block/TOP/6_final.odb and build/block/TOP/6_final.gds, run as ``signoff run COPY --only routed``. Its drc and lvs items then judge the user's block, and its uses items fail for every library cell that the block does not place.
 
 .. list-table:: Steps of the block script
    :header-rows: 1
@@ -804,9 +857,9 @@ Only the library's own netlist must use every cell. The die keeps a margin of si
    * - step
      - setting
    * - read
-     - the kit's sky130_fd_sc_hd technology LEF for layers and vias, the project's built LEF and the netlist
+     - the kit's sky130_fd_sc_hd technology LEF for layers and vias, the project's built LEF and the netlist that Yosys wrote
    * - floorplan
-     - four rows of 40 sites on ``unitbu`` for the library's block, with ``unitbu2`` declared as an additional site for the shifters to come, and a margin of 6 sites and one row around the core
+     - the core that the route step gives, four rows of 40 sites on ``unitbu`` for the library's block, with ``unitbu2`` declared as an additional site for the shifters to come, and a margin of 6 sites and one row around the core
    * - tracks
      - li1 on the site centres, met1 on a 0.34 um pitch in both directions, on which the cells' own met1 lies, and met2 to met5 as in the kit's sky130_fd_sc_hd platform
    * - taps
@@ -814,7 +867,7 @@ Only the library's own netlist must use every cell. The die keeps a margin of si
    * - supply
      - VPB joined to VDDL and VNB to VSS, met1 followpins of 0.48 um on the cells' rails, met4 straps of 1.6 um at a pitch of 9.2 um, and the block's VDDL and VSS pins on met4
    * - placement
-     - pins on met2 and met3, global placement at the target density given above, legalisation, then bu_fill_2 and bu_fill_1 in every gap
+     - pins on met2 and met3, global placement at the target density of the section Placement, legalisation, then bu_fill_2 and bu_fill_1 in every gap
    * - routing
      - global and detailed routing on met1 to met3, with the detailed router's seed fixed at 1. The script stops if detailed routing leaves any violation or unrouted net
    * - merge
@@ -842,8 +895,6 @@ The figures below come from the run of ``make block`` whose GDS the sign-off run
      - 96 um, 24 um on met1 and 71 um on met2
    * - violations after detailed routing
      - 0
-   * - wall time
-     - 6.5 s for the OpenROAD script, and 43 s for ``make block``, whose gds and lef steps each draw every cell again
 
 Sign-off's routed check passed on this block. Each row cell in the GDS is the one now drawn, the kit's KLayout deck and Magic's full rules find no violation, and LVS of the flattened block matches 36 devices. The block's timing, antennas and density are not judged, and the block is not simulated.
 
@@ -899,7 +950,7 @@ Sign-off
    * - faults
      - stale_lef, built by ``tests/faults/stale_lef.sh``, which shortens pin A in the committed bu_inv_1 LEF of a copy and must fail the rebuilt check. decoder_ab_swap_lvs, the patch ``tests/faults/decoder_ab_swap.patch``, which exchanges A and B in the layout description of bu_dec2to4_1 and must fail the lvs check. decoder_ab_swap_logic, the same patch, which must fail the logic check
 
-The run of ``signoff run signoff/bulvgen.toml`` on this machine, after ``make views``, ended SIGNOFF OPEN in 47 s of wall time on 8 cores. Its results are listed below.
+The run of ``signoff run signoff/bulvgen.toml`` on this machine, after ``make views``, ended SIGNOFF OPEN. Its results are listed below.
 
 .. list-table:: Results of the sign-off run
    :header-rows: 1
@@ -1013,7 +1064,7 @@ Twelve candidates were drawn by the inverter generator, with one or two nfet fin
 
 A first run with 1 ms holds finds the delays at the corner. The measured run then uses ramps of twice the mean delay and holds of twenty times the slower edge, so that its length follows the corner, and it is refused if the output is not within 1% of its rail at the end of each hold.
 
-The candidate whose switching point at ss lies nearest VDDL/2 is chosen, unless its FO4 delay exceeds that of the first sizing by more than 20% at either corner. Switching points within 1 mV of each other are a tie, which goes to the smaller area and then to the lower mean leakage at tt. The figures below were made by ``make inverter-sizing``, which took 78 s of wall time on this machine with four ngspice processes.
+The candidate whose switching point at ss lies nearest VDDL/2 is chosen, unless its FO4 delay exceeds that of the first sizing by more than 20% at either corner. Switching points within 1 mV of each other are a tie, which goes to the smaller area and then to the lower mean leakage at tt. The figures below were made by ``make inverter-sizing`` with four ngspice processes.
 
 .. list-table:: Inverter sizing candidates at VDDL 0.5 V
    :header-rows: 1

@@ -316,3 +316,90 @@ def test_build_refuses_a_stray_pin_shape(monkeypatch):
     monkeypatch.setitem(cells.CELLS, "bu_inv_1", dataclasses.replace(cells.CELLS["bu_inv_1"], builder=broken))
     with pytest.raises(InputError, match=r"bu_inv_1: li1\.pin at \(\d+, \d+\) nm is not wholly on li1"):
         cells.build("bu_inv_1")
+
+
+def relabelled(cell, text, **changes):
+    changed = copy.deepcopy(cell)
+    label = next(label for label in changed.labels if label.text == text)
+    for name, value in changes.items():
+        setattr(label, name, value)
+    return changed
+
+
+def without_label(cell, text):
+    changed = copy.deepcopy(cell)
+    changed.labels = [label for label in changed.labels if label.text != text]
+    return changed
+
+
+@pytest.mark.parametrize("name", sorted(cells.CELLS))
+def test_library_pin_shapes_hold_their_labels(name):
+    contacts.check_pin_labels(cells.build(name))
+
+
+def test_label_moved_off_its_pin_shape(monkeypatch):
+    # the review's mutation: the label still lies on the rail, so only its pin shape tells
+    def broken():
+        cell = cells.bu_dec2to4i_1()
+        next(label for label in cell.labels if label.text == "VDDL").x = 2070
+        return cell
+
+    monkeypatch.setitem(cells.CELLS, "bu_dec2to4i_1", dataclasses.replace(cells.CELLS["bu_dec2to4i_1"], builder=broken))
+    with pytest.raises(InputError, match=r"bu_dec2to4i_1: met1\.label VDDL at \(2070, 2380\) nm is not on a met1\.pin shape"):
+        cells.build("bu_dec2to4i_1")
+
+
+@pytest.mark.parametrize("past, fails", [(0, False), (5, True)])
+def test_label_on_the_edge_of_its_pin_shape(inverter, past, fails):
+    pin = next(rect for rect in inverter.on("met1.pin") if rect.centre[1] == HEIGHT)
+    changed = relabelled(inverter, "VDDL", x=pin.x1 + past)
+    if not fails:
+        contacts.check_pin_labels(changed)
+        return
+    with pytest.raises(InputError, match=rf"bu_inv_1: met1\.label VDDL at \({pin.x1 + past}, {HEIGHT}\) nm is not on a met1\.pin"):
+        contacts.check_pin_labels(changed)
+
+
+def test_pin_shape_deleted_with_its_label_kept(tmp_path, monkeypatch, capsys):
+    def broken():
+        cell = cells.bu_fill_2()
+        pin = next(rect for rect in cell.on("met1.pin") if rect.centre[1] == HEIGHT)
+        cell.shapes.remove(("met1.pin", pin))
+        return cell
+
+    monkeypatch.setitem(cells.CELLS, "bu_fill_2", dataclasses.replace(cells.CELLS["bu_fill_2"], builder=broken))
+    assert main(["gds", "bu_fill_1", "bu_fill_2", "--out", str(tmp_path)]) == 2
+    assert "bu_fill_2: met1.label VDDL at (230, 2380) nm is not on a met1.pin shape" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_pin_shape_with_two_labels(inverter):
+    pin = inverter.pins["A"]["shapes"][0][1]
+    x, y = pin.centre
+    changed = copy.deepcopy(inverter)
+    changed.label("li1.label", "Y", x, y)
+    with pytest.raises(InputError, match=rf"bu_inv_1: li1\.pin at \({x}, {y}\) nm holds 2 labels, A and Y"):
+        contacts.check_pin_labels(changed)
+
+
+def test_pin_shape_without_label(inverter):
+    x, y = inverter.pins["A"]["shapes"][0][1].centre
+    with pytest.raises(InputError, match=rf"bu_inv_1: li1\.pin at \({x}, {y}\) nm holds no li1\.label"):
+        contacts.check_pin_labels(without_label(inverter, "A"))
+
+
+def test_label_on_the_pin_shape_of_another_layer(inverter):
+    with pytest.raises(InputError, match=r"bu_inv_1: li1\.label VDDL at \(230, 2380\) nm is not on a li1\.pin shape"):
+        contacts.check_pin_labels(relabelled(inverter, "VDDL", layer="li1.label"))
+
+
+def test_label_without_pin_layer(inverter):
+    with pytest.raises(InputError, match=r"bu_inv_1: met2\.label VDDL at \(230, 2380\) nm has no pin layer"):
+        contacts.check_pin_labels(relabelled(inverter, "VDDL", layer="met2.label"))
+
+
+def test_pin_shape_without_label_layer(inverter):
+    changed = copy.deepcopy(inverter)
+    changed.shapes.append(("met2.pin", Rect(0, 0, 170, 170)))
+    with pytest.raises(InputError, match=r"bu_inv_1: met2\.pin at \(85, 85\) nm has no label layer"):
+        contacts.check_pin_labels(changed)

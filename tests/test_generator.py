@@ -194,3 +194,13 @@ def test_metal_covered_by_lef(built, name, layer):
 
     for rect in cells.build(name).on(layer):
         assert any(x0 <= rect.x0 and y0 <= rect.y0 and rect.x1 <= x1 and rect.y1 <= y1 for x0, y0, x1, y1 in covers), rect
+
+
+@pytest.mark.parametrize("name", CELL_NAMES)
+def test_no_layer_holds_a_rectangle_twice(built, name):
+    cell = gdstk.read_gds(str(built / "gds" / f"{name}.gds")).top_level()[0]
+    seen = set()
+    for polygon in cell.polygons:
+        shape = (polygon.layer, polygon.datatype, tuple(sorted((round(x * 1000), round(y * 1000)) for x, y in polygon.points)))
+        assert shape not in seen, f"{name}: {shape} is drawn twice"
+        seen.add(shape)

@@ -277,6 +277,30 @@ def test_break_cycles_lifts_net_with_more_contacts(first_pads, second_pads):
     assert router.break_cycles(parts, edges, STANDARD) == ["P" if first_pads > second_pads else "Q"]
 
 
+def test_contact_pad_alone_joins_a_single_strip():
+    result = router.route("t_contact", WIDTH, [], [("A", n_gate(1380))], [])
+    poly = [rect for layer, rect, _ in result.shapes if layer == "poly"]
+
+    assert len(poly) == len(set(poly))
+    gate = n_gate(1380)
+    group = router.Group("A", [[gate]])
+    flush = gate.x0 + router.PAD_POLY[0]
+    assert router.bar_shapes(group, 1380, STANDARD.contact) == []
+    assert router.bar_shapes(group, flush, STANDARD.contact) == []
+    bar = router.bar_shapes(group, flush + 5, STANDARD.contact)
+    assert [rect.x0 for _, rect, _ in bar] == [gate.x0]
+
+
+@pytest.mark.parametrize("wire, added", [(Rect(605, 425, 775, 1615), False), (Rect(645, 425, 815, 1615), True)])
+def test_pin_adds_li1_only_where_it_widens_its_net(wire, added):
+    plan = Plan("t_pin", 920)
+    plan.add([("li1", wire, "Y")])
+    pin = router.place_pin("t_pin", 920, "Y", plan)
+
+    assert (pin == wire) != added
+    assert plan.shapes["li1"] == [("Y", wire)] + ([("Y", pin)] if added else [])
+
+
 # garbled input
 
 def test_column_in_no_row():

@@ -1,0 +1,7 @@
+module open_block (a, d0, d1, d2, d3);
+  input a;
+  output d0, d1, d2, d3;
+  wire b;
+
+  bu_dec2to4_1 decoder (.A(a), .B(b), .D0(d0), .D1(d1), .D2(d2), .D3(d3));
+endmodule

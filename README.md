@@ -9,7 +9,7 @@ bulvgen generates a SKY130 standard-cell library for near-threshold logic on a 0
 | `make` | builds the library under build/: the GDS of every cell, the LEF abstracts, the extracted netlists, the Liberty and Verilog views and the routed block |
 | `make lib` | characterises the logic cells at every corner of the specification into build/lib/CORNER/, one ngspice job per cell and corner on every core |
 | `make verilog` | writes the Verilog model of every cell into build/verilog/ |
-| `make block` | places and routes the block of block/ with OpenROAD and merges the cells' GDS into it, in build/block. `make block BLOCK_NETLIST=my.v BLOCK_TOP=my_top BLOCK_UTILISATION=0.5` routes a user's netlist instead |
+| `make block` | places and routes the block of block/ with OpenROAD and merges the cells' GDS into it, in build/block. `make block BLOCK_NETLIST=my.v BLOCK_TOP=my_top BLOCK_UTILISATION=0.5` routes a user's netlist instead, in build/block/my_top |
 | `make check` | builds the library, runs the tests and then runs sign-off with `signoff run signoff/bulvgen.toml` |
 | `make views` | copies the built views into the committed folders lef/, lib/ and verilog/ |
 | `make devices` | runs the device current bench at tt and ss and prints the table that the library reference quotes |
@@ -30,6 +30,7 @@ The library is signed off only when the last line of the sign-off run reads SIGN
 | Magic | extraction, and the kit's full DRC rules |
 | Netgen | LVS |
 | KLayout | the kit's DRC deck, and merging the cells' GDS into the routed block |
+| Yosys | reading the block's netlist |
 | OpenROAD | placing and routing the block |
 | OpenSTA (`sta`) | the tests that read the Liberty as a power tool does |
 | ngspice | every simulation |
