@@ -86,7 +86,7 @@ add_pdn_connect -grid grid -layers {met1 met4}
 pdngen
 
 # placement
-# where the cells and taps fill more than the target density, the global placer raises it and warns (GPL-0302)
+# where the cells need a higher density, the global placer raises the target to the least feasible one and warns (GPL-0302)
 place_pins -hor_layers met3 -ver_layers met2
 global_placement -density 0.6
 detailed_placement
