@@ -380,9 +380,12 @@ def route(folder, top, plans, settings, script, attempts=RETRIES + 1):
         values = {**settings, **grid(), "BLOCK_OUT": str(folder), "BLOCK_NETLIST": str(folder / "netlist.v"),
                   "BLOCK_TOP": top, "BLOCK_SITES": str(plan.sites), "BLOCK_ROWS": str(plan.rows)}
         print(f"core of {plan.sites} sites by {plan.rows} rows")
-        with open(log, "w") as handle:
-            code = subprocess.run(["openroad", "-exit", "-no_init", str(script)], env={**os.environ, **values},
-                                  stdout=handle, stderr=subprocess.STDOUT).returncode
+        try:
+            with open(log, "w") as handle:
+                code = subprocess.run(["openroad", "-exit", "-no_init", str(script)], env={**os.environ, **values},
+                                      stdout=handle, stderr=subprocess.STDOUT).returncode
+        except FileNotFoundError:
+            raise InputError("openroad is not on PATH, and the block step places and routes with it")
         if code == 0:
             return plan
         text = log.read_text(errors="replace")

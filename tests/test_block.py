@@ -542,6 +542,13 @@ def test_other_failure_is_not_retried(tmp_path, monkeypatch):
     assert len(calls) == 1
 
 
+def test_missing_openroad_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+
+    with pytest.raises(InputError, match="openroad is not on PATH"):
+        block.route(tmp_path, TOP, PLANS, {}, SCRIPT)
+
+
 def test_fixed_core_is_not_retried(tmp_path, monkeypatch):
     calls = fake_openroad(monkeypatch, [FAILED, ("routed\n", 0)])
 
