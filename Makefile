@@ -20,7 +20,7 @@ LIBRARY_OWN := $(and $(filter $(abspath $(LIBRARY_BLOCK)),$(abspath $(BLOCK_NETL
 BLOCK_OUT := $(if $(LIBRARY_OWN),build/block,build/block/$(BLOCK_TOP))
 BLOCK_SIZE := --sites "$(BLOCK_SITES)" --rows "$(BLOCK_ROWS)" --utilisation "$(BLOCK_UTILISATION)"
 
-.PHONY: all tools gds lef extract lib verilog block-netlist block views test check signoff devices inverter-sizing studies clean
+.PHONY: all tools gds lef extract lib verilog block-netlist block views test check signoff devices inverter-sizing studies paths clean
 
 all: tools block-netlist gds lef extract lib verilog block
 
@@ -65,6 +65,10 @@ block: block-netlist gds lef
 	  -rd layer_map=$(LAYER_MAP)
 
 # copies the built views into the committed folders; CI never runs this
+# whole paths through every pass device, in OpenSTA and in ngspice of the extracted cells
+paths: lib
+	$(PY) -m bulvgen paths
+
 views: lef lib verilog
 	mkdir -p lef verilog
 	cp build/lef/*.lef lef/

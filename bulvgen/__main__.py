@@ -3,7 +3,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from bulvgen import block, cells, characterise, conditions, gds, lef, template, verilog
+from bulvgen import block, cells, characterise, conditions, gds, lef, paths, template, verilog
 from bulvgen.errors import InputError
 
 TOOLS = ("ngspice", "magic", "netgen", "klayout", "openroad", "sta", "yosys", "signoff")
@@ -26,7 +26,7 @@ def check_taps(tech, tap, drawn):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bulvgen")
-    parser.add_argument("step", choices=("gds", "lef", "liberty", "verilog", "tools", "tap-pitch", "block-netlist", "block-route"))
+    parser.add_argument("step", choices=("gds", "lef", "liberty", "verilog", "tools", "tap-pitch", "block-netlist", "block-route", "paths"))
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     parser.add_argument("--out", default="build", help="build folder")
     parser.add_argument("--kit", default=None, help="process kit under PDK_ROOT (default: $PDK or sky130A)")
@@ -43,7 +43,7 @@ def main(argv=None):
     parser.add_argument("--tech-lef", default=None, help="the kit's technology LEF")
     parser.add_argument("--lef", nargs="*", default=[], help="the site and cell LEF files")
     parser.add_argument("--corner", action="append", help="corner to characterise (default: every locked corner)")
-    parser.add_argument("--jobs", type=int, default=None, help="characterisation workers (default: one per core)")
+    parser.add_argument("--jobs", type=int, default=None, help="characterisation and path workers (default: one per core)")
     args = parser.parse_args(argv)
     try:
         if args.step == "tools":
@@ -83,6 +83,16 @@ def main(argv=None):
             return 0
 
         out = Path(args.out)
+        if args.step == "paths":
+            results = paths.matrix(tuple(paths.METHODS), out / "paths", out / "lib", out / "extracted", args.corner,
+                                   args.jobs)
+            heavier = paths.matrix(tuple(paths.METHODS), out / "paths" / "heavier", out / "lib", out / "extracted",
+                                   args.corner, args.jobs, heavier=True)
+            text = paths.report(results) + "\n" + paths.report(heavier, "loads above the limit")
+            print(lef.write_text(out / "paths" / "report.txt", text))
+            print(text, end="")
+            return 0
+
         if args.step == "liberty":
             names = args.cells or cells.logic_cells()
             without = [name for name in names if name not in cells.logic_cells()]

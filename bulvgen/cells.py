@@ -51,10 +51,24 @@ class Rails:
 
 
 @dataclass(frozen=True)
+class Pass:
+    """An input that reaches an output through a pass device, the kind of device, and the output edges that the
+    device passes from the input; the other edge, if any, is restored by the cell's own devices."""
+    pin: str
+    kind: str
+    edges: tuple = ("rise", "fall")
+
+
+TRANSMISSION_GATE = "transmission gate"
+DVL = "DVL"
+
+
+@dataclass(frozen=True)
 class Cell:
     """One library cell: its builder, its ports in the order of its schematic, its LEF class, the Liberty function of
-    each output, whether the block must place it, its own supply entries where they differ from the library's, and
-    the rails of each signal pin where they are not VDDL and VSS."""
+    each output, whether the block must place it, its own supply entries where they differ from the library's, the
+    rails of each signal pin where they are not VDDL and VSS, and the outputs that an input reaches through a pass
+    device."""
     builder: Callable
     ports: tuple
     kind: str = "CORE"
@@ -62,6 +76,7 @@ class Cell:
     in_block: bool = True
     supplies: tuple = ()
     rails: dict = field(default_factory=dict)
+    passes: dict = field(default_factory=dict)
 
 
 RAILS = (Port("VDDL", "INOUT", "POWER"), Port("VSS", "INOUT", "GROUND"))
@@ -205,9 +220,13 @@ UNBIASED = (Supply("VDDL", "primary_power", "VDDL", "vdd"), Supply("VSS", "prima
 CELLS = {
     "bu_inv_1": Cell(bu_inv_1, logic_ports("A", "Y"), functions={"Y": "!A"}),
     "bu_dec2to4_1": Cell(bu_dec2to4_1, logic_ports("A B", "D0 D1 D2 D3"),
-                         functions={"D0": "!A&!B", "D1": "!A&B", "D2": "A&!B", "D3": "A&B"}),
+                         functions={"D0": "!A&!B", "D1": "!A&B", "D2": "A&!B", "D3": "A&B"},
+                         passes={"D1": Pass("B", TRANSMISSION_GATE), "D3": Pass("B", TRANSMISSION_GATE),
+                                 "D2": Pass("A", DVL, ("rise",))}),
     "bu_dec2to4i_1": Cell(bu_dec2to4i_1, logic_ports("A B", "I0 I1 I2 I3"),
-                          functions={"I0": "A|B", "I1": "A|!B", "I2": "!A|B", "I3": "!A|!B"}),
+                          functions={"I0": "A|B", "I1": "A|!B", "I2": "!A|B", "I3": "!A|!B"},
+                          passes={"I0": Pass("B", TRANSMISSION_GATE), "I2": Pass("B", TRANSMISSION_GATE),
+                                  "I1": Pass("A", DVL, ("fall",))}),
     "bu_tap": Cell(bu_tap, RAILS, kind="CORE WELLTAP", supplies=UNBIASED),
     "bu_fill_1": Cell(bu_fill_1, RAILS + BODIES, kind="CORE SPACER"),
     "bu_fill_2": Cell(bu_fill_2, RAILS + BODIES, kind="CORE SPACER"),

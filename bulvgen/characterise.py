@@ -115,6 +115,7 @@ class Job:
     lib: Path = Path("build/lib")
     entries: list = None
     rails: dict = None
+    limits: dict = field(default_factory=dict)
 
     def __post_init__(self):
         self.ports = ports(self.netlist, self.cell)
@@ -383,6 +384,7 @@ class Result:
     rails: dict
     seconds: float = 0.0
     runs: int = 0
+    limits: dict = field(default_factory=dict)
 
 
 def simulate(job, states, points, name):
@@ -493,7 +495,7 @@ def run(job):
     leakage_by_state = {logic.condition(dict(zip(job.inputs, key))): power for key, power in total_leak.items()}
     return Result(job.cell, job.corner, area(job.lef, job.cell), job.inputs, dict(job.functions), job.slews,
                   job.loads, capacitance, arcs, leakage_by_state, job.entries, job.rails, time.monotonic() - began,
-                  rounds)
+                  rounds, dict(job.limits))
 
 
 def job_folder(build, cell, corner):
@@ -522,7 +524,8 @@ def characterise_all(names, entries, build="build", corner_names=None, workers=N
         for corner in chosen:
             job = Job(name, known[corner], entry.functions, Path(build) / "extracted" / f"{name}.spice",
                       Path(build) / "lef" / f"{name}.lef", job_folder(build, name, corner), shared,
-                      Path(build) / "lib", cells.supplies(entry), cells.rails(entry))
+                      Path(build) / "lib", cells.supplies(entry), cells.rails(entry),
+                      {output: conditions.PASS_LIMIT for output in entry.passes})
             jobs.append(job)
 
     # the slowest jobs first, so that the pool ends together

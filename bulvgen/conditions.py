@@ -24,6 +24,9 @@ class Conditions:
     settled: float = 0.01
 
 
+# largest load behind a pass device, in pF, under which the library's path method keeps static timing within bounds
+PASS_LIMIT = 0.008
+
 # delays at ss are about a hundred times those at tt
 LOADS = (0.0005, 0.0015, 0.004, 0.01, 0.025)
 TABLE = {

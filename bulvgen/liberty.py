@@ -121,7 +121,7 @@ def cell_text(result):
     for output, function in result.functions.items():
         lines += [f"        pin ({output}) {{", "            direction : output;", f'            function : "{function}";',
                   *rail_lines(result.rails[output], True),
-                  f"            max_capacitance : {number(result.loads[-1])};"]
+                  f"            max_capacitance : {number(result.limits.get(output, result.loads[-1]))};"]
         for arc in (arc for arc in result.arcs if arc.output == output):
             lines += ["            timing () {", f'                related_pin : "{arc.pin}";',
                       f"                timing_sense : {arc.sense};", "                timing_type : combinational;"]

@@ -1,16 +1,43 @@
 from pathlib import Path
 
 from bulvgen import liberty, logic
+from bulvgen.spice import number as spice_number
 from bulvgen.errors import InputError
 
 
+def index(library, table, name, source):
+    """An index of a table, its own or its template's, as floats."""
+    text = table.attributes.get(name)
+    if text is None:
+        templates = library.find("lu_table_template", table.names[0]) if table.names else []
+        if len(templates) != 1 or name not in templates[0].attributes:
+            raise InputError(f"{source}: table {table.kind} has no {name}")
+        text = templates[0].attributes[name]
+    try:
+        return [float(item) for item in (text[0] if isinstance(text, list) else text).split(",")]
+    except ValueError:
+        raise InputError(f"{source}: the {name} of table {table.kind} holds a value that is not a number") from None
+
+
+def at_load(loads, row, load):
+    """The row's value at a load within the index, linear between index points."""
+    if not loads[0] <= load <= loads[-1]:
+        raise InputError(f"load {load:g} pF lies outside the index from {loads[0]:g} to {loads[-1]:g} pF")
+    for low, high, first, second in zip(loads, loads[1:], row, row[1:]):
+        if low <= load <= high:
+            return first + (second - first) * (load - low) / (high - low)
+    return row[0]
+
+
 def delays(library, cell, source):
-    """(input, output) -> (rise, fall) in ns, each at the smallest slew and the middle load of its table."""
+    """(input, output) -> (rise, fall) in ns, each at the smallest slew and at the smaller of the middle load of its
+    table and the output's max_capacitance."""
     groups = library.find("cell", cell)
     if len(groups) != 1:
         raise InputError(f"{source}: no cell {cell}")
     found = {}
     for pin in groups[0].find("pin"):
+        limit = pin.attributes.get("max_capacitance")
         for timing in pin.find("timing"):
             related = timing.attributes.get("related_pin")
             if not related:
@@ -21,7 +48,14 @@ def delays(library, cell, source):
                 if len(tables) != 1:
                     raise InputError(f"{source}: arc {related} to {pin.names[0]} has no cell_{edge} table")
                 rows = liberty.values(tables[0], source)
-                pair.append(rows[0][len(rows[0]) // 2])
+                loads = index(library, tables[0], "index_2", source)
+                if len(loads) != len(rows[0]):
+                    raise InputError(f"{source}: arc {related} to {pin.names[0]} has {len(rows[0])} loads in a row "
+                                     f"and {len(loads)} in its index")
+                load = loads[len(loads) // 2]
+                if limit is not None:
+                    load = min(load, spice_number(limit, f"max_capacitance of {pin.names[0]}", source))
+                pair.append(at_load(loads, rows[0], load))
             found[(related, pin.names[0])] = tuple(pair)
     return found
 

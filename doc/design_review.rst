@@ -2,7 +2,7 @@
 Design review
 =============
 
-This document is the project's record of how each finding of the design review of the library plan was answered, and which test or run shows the answer. The plan was changed for every finding. Where the covering test does not exist in this repository yet, the table says so, and the part it waits for stands in ``signoff/pending``. A second table answers the three cases of a second review of the plan. Later tables answer the findings of the third review of the plan and of the reviews of the built library, as each is repaired.
+This document is the project's record of how each finding of the design review of the library plan was answered, and which test or run shows the answer. The plan was changed for every finding. Where the covering test does not exist in this repository yet, the table says so, and the part it waits for stands in ``signoff/pending``. A second table answers the three cases of a second review of the plan. Later tables answer the findings of the third and fourth reviews of the plan and of the reviews of the built library, as each is repaired.
 
 Findings of the design review
 =============================
@@ -129,6 +129,46 @@ The third review read the plan's block flow for a user's netlist and its Liberty
      - The supply table of the cell registry takes per-cell entries, and each signal pin may name its own rails. An output's ``power_down_function`` names every supply that feeds it. A supply's bias pin is written only where the cell has that pin, and a library entry whose bias pin the cell lacks is refused until the cell has an entry of its own.
      - ``tests/test_supplies.py`` writes the Liberty of a made-up shifter described in ``tests/cases/two_supply_cell.py`` with the library's writer and finds VDDH as a primary power pin, no bias pin on VDDL, VDDH as the output's power pin and ``(!VDDL + !VDDH + VSS)`` as its ``power_down_function``, and OpenSTA reads the file without a warning. The same file has the refusals.
 
+Findings of the fourth review of the plan
+=========================================
+
+The fourth review read the plan's rule for pass-device inputs, a limit on every transmission-gate output at the load where a path driven by bu_inv_1 stays within 10% of ngspice, with a held-out path measurement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - 17
+     - The DVL outputs D2 and I1, where A passes through one device, were left out of the plan's rule, and no load limit brings them within 10% of ngspice.
+     - high
+     - Every arc whose input reaches the output through a pass device is named in the cell registry, with its device and the edges that it passes, and every one is in the whole-path matrix. The isolation cells' pass arcs join it with those cells.
+     - ``test_six_pass_arcs_with_their_devices`` and the matrix tests in ``tests/test_paths.py``.
+   * - 18
+     - A transmission-gate output's 10% limit is about one bu_inv_1 input, while each predecoder output of the release 0.3 block drives four bu_nor2_1 inputs, and with 8 fF behind the gate STA was 0.76 of ngspice at tt and 0.71 at ss.
+     - high
+     - The library states a method, the load behind the device counted twice with a limit of 8 fF, and its measured bounds over the matrix. Where it leaves a stage more than 5% early or more than 30% late, the path and corner stand in ``signoff/pending`` with the worst stage.
+     - ``test_method_keeps_every_stage_within_bounds`` in ``tests/test_paths.py``. The release 0.3 block timed against its extracted simulation waits for that block.
+   * - 19
+     - A limit set at the middle slew fails at others, 0.88 at ss with the fastest slew and 1.13 to 1.20 late at tt with the slowest.
+     - medium
+     - The matrix covers every table slew at both corners, and the early and late bounds are judged apart.
+     - ``test_just_past_either_bound_is_outside`` and ``test_method_keeps_every_stage_within_bounds`` in ``tests/test_paths.py``.
+   * - 20
+     - The remedy of adding the load behind the device to the input's net does not work on DVL outputs, because A's 50% crossing does not move with I1's load.
+     - medium
+     - The reference gives the measured error of the remedy and of the method for each kind of output and each edge.
+     - The method ``behind_on_input`` in the matrix of ``tests/test_paths.py`` and ``make paths``.
+   * - 21
+     - Three of the five table loads lie above the limit, so the Verilog specify delays and the datasheet's middle-load figures would read a point that the limit forbids.
+     - low
+     - The Verilog delays are taken at the smaller of the middle load and the output's ``max_capacitance``. With the limit at 8 fF the middle load of 4 fF still applies, so the committed models and figures did not change.
+     - ``test_delays_at_the_limit_below_the_middle_load``, ``test_delays_at_a_limit_on_an_index_load`` and ``test_delays_at_the_middle_load_below_the_limit`` in ``tests/test_verilog.py``.
+
 Findings of the reviews of the built library
 ============================================
 
@@ -186,3 +226,48 @@ Findings of the reviews of the built library
      - low
      - The reference gives neither. The gmin figures are in finding 3 of the design review above.
      - Not covered by a test.
+   * - 10
+     - A four-stage path through B to D1 and A to I3 with one bu_inv_1 input behind each gate was timed by OpenSTA at 0.92 to 1.11 of ngspice at every stage. Sign-off re-simulates single arcs from an ideal ramp, so no check timed a path.
+     - medium
+     - The project times a matrix of whole paths through every pass arc, driven by bu_inv_1, at every table slew, both edges and both corners, from one bu_inv_1 input behind the device to the output's limit, and reports each stage.
+     - ``test_matrix_covers_every_arc_slew_load_edge_and_corner`` and ``test_method_keeps_every_stage_within_bounds`` in ``tests/test_paths.py``, with the paths and corners that stay outside listed in ``signoff/pending``.
+   * - 11
+     - The rising slew of I3 in that path was 0.75 of ngspice.
+     - low
+     - A probe found the cause. With B high, I1 hangs on A through its nfet and returns its charge through A into A's driver, which holds A near VSS while the pfet gated by A pulls I3 up. The shape of a library cell's output edge closes 2 to 4% of the gap, so the characteriser keeps the straight ramp and sign-off's waveform stays the default.
+     - Not covered by a test. ``library:paths:i3_rising_slew`` in ``signoff/pending`` states the gap and its cause.
+   * - 12
+     - The DVL outputs D2 and I1 with one bu_inv_1 input behind the device were 0.81 to 0.83 of ngspice at tt and 0.79 to 0.80 at ss at the stage after them.
+     - high
+     - Both DVL arcs are in the matrix, and the library's method counts the load behind the device twice.
+     - The D2 and I1 cases of ``test_method_keeps_every_stage_within_bounds`` in ``tests/test_paths.py``, which stay listed misses.
+   * - 13
+     - A transmission-gate output stayed within 10% of ngspice at the middle slew only up to about 2.4 fF (I0) and 2.9 fF (D1) in total.
+     - high
+     - The limit on pass outputs is 8 fF and goes with the method, not alone.
+     - ``test_pass_outputs_carry_the_limit`` and ``test_method_keeps_every_stage_within_bounds`` in ``tests/test_paths.py``.
+   * - 14
+     - D1 at that load with the fastest input slew was 0.88 of ngspice at ss.
+     - medium
+     - The matrix runs every table slew of each corner.
+     - ``test_method_keeps_every_stage_within_bounds`` in ``tests/test_paths.py``.
+   * - 15
+     - I0 with 8 fF behind the gate, as in the predecoders of the release 0.3 block, was 0.76 of ngspice at tt and 0.71 at ss.
+     - high
+     - The matrix reaches 8 fF, the limit, and the method brings I0 within the bounds there.
+     - The I0 cases of ``test_method_keeps_every_stage_within_bounds`` in ``tests/test_paths.py``; the tt case stays listed for one driver stage at 0.947.
+   * - 16
+     - B to D1 with 25 fF behind the gate was 0.675 of ngspice at tt and 0.628 at ss over the whole path.
+     - high
+     - Pass outputs carry a limit of 8 fF, and a heavier load goes behind a buffer. The reference gives the error of timing 14 and 25 fF anyway.
+     - The heavier loads of ``make paths``, whose ranges the library reference gives. Not covered by a test.
+   * - 17
+     - The load behind the gate added to the input's net with ``set_load`` gave 0.99 to 1.20 on a transmission gate at tt.
+     - medium
+     - The matrix times that remedy beside the method. It makes the driver's stage up to 2.50 late, so it is not the method.
+     - The method ``behind_on_input`` of the matrix in ``tests/test_paths.py``, whose ranges the library reference gives.
+   * - 18
+     - The same remedy on I1 gave 0.87 to 0.89 on the edge that the device passes and 1.18 to 1.37 on the other edge at tt, and 0.80 to 0.81 at ss, because A's 50% crossing does not move with I1's load.
+     - medium
+     - The reference gives the error of both the remedy and the method for each kind of output and each edge.
+     - The ranges by output edge of ``make paths``, from the same matrix as ``tests/test_paths.py``.

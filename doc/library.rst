@@ -523,7 +523,7 @@ Timing
 
 The characteriser lists every edge of each input, in every state of the other inputs, that changes an output, and simulates each at all 25 points of the index. A simulation starts from the operating point of the state before the edge and serves every output that the edge switches. After the ramp it runs for 150 ns at tt, or 15 us at ss, for each fF of load and two more. A point whose outputs do not all end within 1% of the rails that the function gives runs again with four times that time, and the step fails if three runs are not enough.
 
-Each table entry holds the delay and slew of the slowest side state at that point, so no timing group carries a ``when``. In the three cells built so far every arc has a single side state that sensitises it. Each cell and corner is one job, which loads the models once and steps through its points with ``alterparam`` and ``reset`` in one ngspice process. The jobs run in a pool of one worker per core, each in its own folder under ``build/characterise`` with a ``.spiceinit`` that sets one thread.
+Each table entry holds the delay and slew of the slowest side state at that point, so no timing group carries a ``when``. Every output's ``max_capacitance`` is the heaviest load of the tables, except on the outputs that an input reaches through a pass device, whose limit of 8 fF comes from the section Timing through pass devices below. In the three cells built so far every arc has a single side state that sensitises it. Each cell and corner is one job, which loads the models once and steps through its points with ``alterparam`` and ``reset`` in one ngspice process. The jobs run in a pool of one worker per core, each in its own folder under ``build/characterise`` with a ``.spiceinit`` that sets one thread.
 
 Capacitance, energy and leakage
 -------------------------------
@@ -586,7 +586,7 @@ The slowest arc of bu_dec2to4_1 is A to D0 rising, where AN rises through the in
 Verilog models
 --------------
 
-``python -m bulvgen verilog`` writes ``build/verilog/CELL.v`` for every cell. A logic cell's model assigns each output from its function and has a ``specify`` path for each arc, whose rise and fall delays are read from the tt Liberty at the smallest slew and the middle load. The supply ports are declared under ``USE_POWER_PINS``, as in the kit's models. The tap and fill cells have modules with their supply ports alone, in the order of their registry entries.
+``python -m bulvgen verilog`` writes ``build/verilog/CELL.v`` for every cell. A logic cell's model assigns each output from its function and has a ``specify`` path for each arc, whose rise and fall delays are read from the tt Liberty at the smallest slew and at the smaller of the middle load and the output's ``max_capacitance``, linear between the table's loads. The supply ports are declared under ``USE_POWER_PINS``, as in the kit's models. The tap and fill cells have modules with their supply ports alone, in the order of their registry entries.
 
 Run time
 --------
@@ -618,6 +618,267 @@ Energy in a power tool
 Neither side counts the ideal sources on the drivers' inputs. OpenSTA charges the switching energy of D1 to the decoder, although B's driver pays for it, so the decoder's own total differs by a factor of 1.7 while the design's total agrees. That comparison stays in the test as an expected failure. When every output group held the whole edge, OpenSTA read 0.883 fJ of internal energy for the decoder, 2.03 times the simulation.
 
 Sign-off's arcs check passes every energy item of the three cells. It passed all but two of the groups that held the whole edge as well, among them D1 from A of bu_dec2to4_1 at 1.511 fJ where the group now holds 0.7553 fJ, so it does not judge the share, and ``signoff/pending`` lists that with this test standing in. On the edge of B with A low, sign-off still removes C·V² for both outputs where the cell's supplies charge only D0, and reads 0.3251 fJ for the edge where the characteriser finds 0.45 fJ, and the item passes.
+
+Timing through pass devices
+---------------------------
+
+In six arcs of the decoders an input reaches the output through a pass device, so the cell that drives the input also charges the output's load, through its own pull-up or pull-down in series with the device. The tables come from an ideal source on the input and cannot show this. The cell registry names each such arc with its device and the output edges that the device passes. The other edge of a DVL output is restored by the cell's own devices.
+
+.. list-table:: Pass arcs
+   :header-rows: 1
+   :widths: 22 12 12 24 30
+
+   * - cell
+     - input
+     - output
+     - device
+     - edges passed from the input
+   * - bu_dec2to4_1
+     - B
+     - D1, D3
+     - transmission gate
+     - rise and fall
+   * - bu_dec2to4_1
+     - A
+     - D2
+     - DVL pfet gated by B
+     - rise
+   * - bu_dec2to4i_1
+     - B
+     - I0, I2
+     - transmission gate
+     - rise and fall
+   * - bu_dec2to4i_1
+     - A
+     - I1
+     - DVL nfet gated by B
+     - fall
+
+``python -m bulvgen paths`` (``make paths``) and ``tests/test_paths.py`` time a path through each pass arc in OpenSTA and in ngspice of the extracted cells. A straight ramp drives bu_inv_1, whose output drives the pass input, and the pass output drives one bu_inv_1 input and a capacitor that makes up the load behind the device. The other input holds the state that opens the device, and every output that leaves the path carries 4 fF. Each path runs at every table slew of its corner at the path's input, at both edges, and at loads behind the device from one bu_inv_1 input through 4 fF up to the output's ``max_capacitance``, 360 points in all. The arrival at each stage, counted from the 50% crossing of the path's input, is compared with the simulation. Static timing is safe where it is never more than 5% early and at most 30% late at any stage.
+
+The library's method has two parts. The pass outputs carry a ``max_capacitance`` of 8 fF, where every other output has the 25 fF of the tables, and a heavier load goes behind a buffer. The load behind a pass device is counted twice, so a user adds the total load of each pass output's net to that net once more before timing it, for example ``set_load`` with the net's wire capacitance plus its pin and wire load. The matrix applies it on a netlist without parasitics, and a block timed with extracted parasitics has not been run with it.
+
+.. list-table:: Worst stage of the matrix, STA arrival over ngspice, from ``make paths`` on the committed Liberty
+   :header-rows: 1
+   :widths: 20 10 35 35
+
+   * - cell
+     - corner
+     - without the method, least and greatest
+     - with the method, least and greatest
+   * - bu_dec2to4_1
+     - tt
+     - 0.727, 1.366
+     - 0.940, 1.486
+   * - bu_dec2to4_1
+     - ss
+     - 0.681, 1.359
+     - 0.906, 1.483
+   * - bu_dec2to4i_1
+     - tt
+     - 0.722, 1.350
+     - 0.902, 1.350
+   * - bu_dec2to4i_1
+     - ss
+     - 0.657, 1.328
+     - 0.883, 1.328
+
+Without the method 383 of the 1,080 stage arrivals lie outside the bounds, and with it 92 do. ``signoff/pending`` lists every path and corner that still has one, with its worst stage. The worst arrivals with the method come from four causes.
+
+* The driver's own stage is up to 1.37 late on the A inputs, whatever the load. STA loads the driver with A's pin capacitance, the charge over the whole swing as sign-off measures it, and in the simulation A crosses 50% earlier than that capacitor would let it.
+* The same stage is up to 10% early at the slowest slew and 8 fF, where the load behind the device slows the driver's output.
+* A set load cannot tell the edges apart. On the DVL outputs it makes the edge that the cell restores itself up to 1.46 late, and on D1 the falling edge up to 1.49 late.
+* The receiver stage of the DVL pass edges stays up to 12% early at the lightest load, where the load does not grow the correction.
+
+.. list-table:: Range of STA over ngspice at the pass and receiver stages, by output edge, from the same run
+   :header-rows: 1
+   :widths: 30 23 23 24
+
+   * - output and edge
+     - without the method
+     - with the method
+     - load on the input's net instead
+   * - transmission gate, rise
+     - 0.734 to 1.203
+     - 1.001 to 1.272
+     - 1.044 to 1.343
+   * - transmission gate, fall
+     - 0.678 to 1.125
+     - 0.949 to 1.486
+     - 0.845 to 1.167
+   * - DVL, edge passed from the input
+     - 0.657 to 1.049
+     - 0.883 to 1.082
+     - 0.799 to 1.204
+   * - DVL, edge that the cell restores
+     - 0.915 to 1.242
+     - 1.023 to 1.457
+     - 1.025 to 1.315
+
+Other methods were weighed on the same matrix. OpenSTA 3.1.0 reads ``receiver_capacitance`` groups, but none of its five delay calculators changed the driver's delay when the timing group of B to D1 carried 30 fF of them, which ``tests/test_paths.py`` shows for each calculator. One late derate per cell scales the table delay, while the missing time grows with the load behind the device from a share that is already large at the lightest load. Without the method, the earliest stage of D3 of bu_dec2to4_1 at tt is 0.93 of ngspice with one bu_inv_1 input behind the device and 0.74 with 8 fF. A driver that the library requires on pass inputs waits for bu_buf_2. Adding the load behind the device to the input's net, the remedy a user tries first, makes the driver's stage up to 2.50 late, because on the falling edge of the driver the open gate hardly slows the input node, and on a DVL input A's crossing does not move with the load at all.
+
+The table below gives, for each pass input driven by bu_inv_1 at the middle slew, the driver's delay and the pass arc's delay from the same simulations, at the lightest load and at 4 fF, the smaller of the middle load of the tables and the limit. The rise and fall columns name the edge of the pass output.
+
+.. list-table:: Stage delays in ngspice at the middle slew, ns at tt and us at ss, from ``make paths``
+   :header-rows: 1
+   :widths: 28 8 20 22 22
+
+   * - arc
+     - corner
+     - load behind the device
+     - rise, driver and pass arc
+     - fall, driver and pass arc
+   * - B to D1 of bu_dec2to4_1
+     - tt
+     - one bu_inv_1 input
+     - 96.4, 78.4
+     - 67, 60.3
+   * - B to D1 of bu_dec2to4_1
+     - tt
+     - 4 fF
+     - 99.6, 100
+     - 67.5, 86
+   * - A to D2 of bu_dec2to4_1
+     - tt
+     - one bu_inv_1 input
+     - 83.8, 131
+     - 65.3, 156
+   * - A to D2 of bu_dec2to4_1
+     - tt
+     - 4 fF
+     - 83.7, 161
+     - 65.8, 177
+   * - B to D3 of bu_dec2to4_1
+     - tt
+     - one bu_inv_1 input
+     - 96.1, 79.9
+     - 67.1, 48
+   * - B to D3 of bu_dec2to4_1
+     - tt
+     - 4 fF
+     - 99.1, 102
+     - 67.7, 64.1
+   * - B to I0 of bu_dec2to4i_1
+     - tt
+     - one bu_inv_1 input
+     - 97.5, 78.9
+     - 66.8, 52.7
+   * - B to I0 of bu_dec2to4i_1
+     - tt
+     - 4 fF
+     - 101, 101
+     - 67.3, 68.9
+   * - A to I1 of bu_dec2to4i_1
+     - tt
+     - one bu_inv_1 input
+     - 92.6, 160
+     - 61.9, 78.4
+   * - A to I1 of bu_dec2to4i_1
+     - tt
+     - 4 fF
+     - 95.5, 180
+     - 61.8, 99.1
+   * - B to I2 of bu_dec2to4i_1
+     - tt
+     - one bu_inv_1 input
+     - 96.8, 82.9
+     - 67, 48.1
+   * - B to I2 of bu_dec2to4i_1
+     - tt
+     - 4 fF
+     - 99.9, 109
+     - 67.7, 64
+   * - B to D1 of bu_dec2to4_1
+     - ss
+     - one bu_inv_1 input
+     - 10.9, 9.71
+     - 6.63, 6.89
+   * - B to D1 of bu_dec2to4_1
+     - ss
+     - 4 fF
+     - 11.3, 12.5
+     - 6.68, 10.1
+   * - A to D2 of bu_dec2to4_1
+     - ss
+     - one bu_inv_1 input
+     - 9.58, 14.6
+     - 6.43, 17.1
+   * - A to D2 of bu_dec2to4_1
+     - ss
+     - 4 fF
+     - 9.57, 18.2
+     - 6.47, 19.4
+   * - B to D3 of bu_dec2to4_1
+     - ss
+     - one bu_inv_1 input
+     - 10.9, 9.84
+     - 6.64, 5.18
+   * - B to D3 of bu_dec2to4_1
+     - ss
+     - 4 fF
+     - 11.2, 12.6
+     - 6.69, 7.08
+   * - B to I0 of bu_dec2to4i_1
+     - ss
+     - one bu_inv_1 input
+     - 11, 9.82
+     - 6.63, 5.59
+   * - B to I0 of bu_dec2to4i_1
+     - ss
+     - 4 fF
+     - 11.4, 12.6
+     - 6.68, 7.49
+   * - A to I1 of bu_dec2to4i_1
+     - ss
+     - one bu_inv_1 input
+     - 10.3, 18.2
+     - 6.23, 7.74
+   * - A to I1 of bu_dec2to4i_1
+     - ss
+     - 4 fF
+     - 10.7, 20.5
+     - 6.21, 10.1
+   * - B to I2 of bu_dec2to4i_1
+     - ss
+     - one bu_inv_1 input
+     - 11, 10.2
+     - 6.65, 5.17
+   * - B to I2 of bu_dec2to4i_1
+     - ss
+     - 4 fF
+     - 11.3, 13.4
+     - 6.71, 7.04
+
+A load above 8 fF belongs behind a buffer. Where a user times one anyway, the ``make paths`` run also covers 14 fF and 25 fF with the same paths.
+
+.. list-table:: Range of STA over ngspice at the pass and receiver stages above the limit, 14 and 25 fF
+   :header-rows: 1
+   :widths: 30 23 23 24
+
+   * - output and edge
+     - without the method
+     - with the method
+     - load on the input's net instead
+   * - transmission gate, rise
+     - 0.615 to 0.969
+     - 0.998 to 1.470
+     - 1.037 to 1.490
+   * - transmission gate, fall
+     - 0.592 to 1.114
+     - 0.969 to 2.020
+     - 0.802 to 1.331
+   * - DVL, edge passed from the input
+     - 0.588 to 0.938
+     - 0.948 to 1.109
+     - 0.797 to 1.365
+   * - DVL, edge that the cell restores
+     - 0.910 to 1.333
+     - 1.180 to 2.286
+     - 1.125 to 1.708
+
+With the method the driver's stage stays early above the limit, down to 0.755 at 25 fF, so the limit stands.
+
+An input that feeds a pass device also slows the cell's other arcs from that input, which the matrix does not time. With B high, I1 of bu_dec2to4i_1 hangs on A through its nfet, so after A falls, I1's charge flows back through A into its driver and holds A some 20 mV above VSS while the pfet gated by A pulls I3 up. A probe run of a four-stage path through B to D1 and A to I3 gave 0.805 of ngspice for the rising slew of I3 at tt and 0.789 at ss, and the shape of a bu_inv_1 output edge in place of the straight ramp closed only 2 to 4% of that gap. The characteriser therefore keeps the straight ramp, and ``signoff/pending`` lists the gap with its cause.
 
 Build flow
 ==========
@@ -997,12 +1258,12 @@ The run of ``signoff run signoff/bulvgen.toml`` on this machine, after ``make vi
      - OpenSTA and Yosys read every file, and each specify delay lies within its table
    * - arcs
      - pass
-     - 526 of 526 items pass. The energy items do not judge how an edge's energy is shared among its outputs, see the section Energy in a power tool
+     - 508 of 508 items pass. The count fell from 526 when the pass outputs' limit became 8 fF, with the same tables. The energy items do not judge how an edge's energy is shared among its outputs, see the section Energy in a power tool
    * - spec
      - open
      - The binding row lp12_codes is unmet, with 0 of 4 codes at both corners, and the benches of the other five binding rows wait for their cells. Of the stretch rows, decoder_high_level and decoder_low_level are met, the three ratios to the kit's decoder are missed, and decoder_energy_vs_own_cmos is not measured. The decoder studies give the figures
 
-Every open check is listed in ``signoff/pending``, a row for each key. Rows that begin with ``bulvgen:`` name items of the sign-off run. Rows that begin with ``library:`` are the project's own and name each cell, view, bench, fault and review case that is not built yet, and each shortcoming of the sign-off tool with the project's own check that stands in for it. A row under which nothing fails any longer must be removed. LVS does not judge a tap's ties to the wells inside the tap cell itself. The routed check compares the body of each transistor in the block, so bu_tap's ties are judged there.
+Every open check is listed in ``signoff/pending``, a row for each key. Rows that begin with ``bulvgen:`` name items of the sign-off run. Rows that begin with ``library:`` are the project's own and name each cell, view, bench, fault and review case that is not built yet, each path through a pass device that static timing leaves outside its bounds, and each shortcoming of the sign-off tool with the project's own check that stands in for it. A row under which nothing fails any longer must be removed. LVS does not judge a tap's ties to the wells inside the tap cell itself. The routed check compares the body of each transistor in the block, so bu_tap's ties are judged there.
 
 Parts not built yet
 ===================

@@ -43,6 +43,41 @@ def test_delays_at_smallest_slew_and_middle_load(lib_path):
     assert verilog.delays(library, "bu_inv_1", "test") == {("A", "Y"): pytest.approx((0.042, 0.032))}
 
 
+def limited(tmp_path, result, limit):
+    text = liberty.library(result).replace("max_capacitance : 0.004;", f"max_capacitance : {limit};")
+    assert f"max_capacitance : {limit};" in text
+    return liberty.parse(lef.write_text(tmp_path / "tt" / "bu_inv_1.lib", text).read_text())
+
+
+def test_delays_at_the_limit_below_the_middle_load(tmp_path, result):
+    library = limited(tmp_path, result, "0.001")
+    rise = 0.025 + (0.042 - 0.025) * 0.5
+    fall = 0.015 + (0.032 - 0.015) * 0.5
+    assert verilog.delays(library, "bu_inv_1", "test") == {("A", "Y"): pytest.approx((rise, fall))}
+
+
+def test_delays_at_a_limit_on_an_index_load(tmp_path, result):
+    library = limited(tmp_path, result, "0.0005")
+    assert verilog.delays(library, "bu_inv_1", "test") == {("A", "Y"): pytest.approx((0.025, 0.015))}
+
+
+def test_delays_at_the_middle_load_below_the_limit(tmp_path, result):
+    library = limited(tmp_path, result, "0.0016")
+    assert verilog.delays(library, "bu_inv_1", "test") == {("A", "Y"): pytest.approx((0.042, 0.032))}
+
+
+def test_limit_below_the_index_fails(tmp_path, result):
+    library = limited(tmp_path, result, "0.0001")
+    with pytest.raises(InputError, match="outside the index"):
+        verilog.delays(library, "bu_inv_1", "test")
+
+
+def test_garbled_limit_fails(tmp_path, result):
+    library = limited(tmp_path, result, "small")
+    with pytest.raises(InputError, match="max_capacitance of Y"):
+        verilog.delays(library, "bu_inv_1", "test")
+
+
 def test_specify_rise_first(lib_path):
     text = verilog.model("bu_inv_1", INVERTER, lib_path)
     assert "        (A => Y) = (0.042, 0.032);" in text.splitlines()

@@ -14,6 +14,7 @@ bulvgen generates a SKY130 standard-cell library for near-threshold logic on a 0
 | `make views` | copies the built views into the committed folders lef/, lib/ and verilog/ |
 | `make devices` | runs the device current bench at tt and ss and prints the table that the library reference quotes |
 | `make inverter-sizing` | draws, extracts and simulates the inverter sizing candidates at tt and ss and prints their figures and the choice |
+| `make paths` | times a path through every pass device of the decoders in OpenSTA and in ngspice of the extracted cells at tt and ss, with and without the library's method, and writes build/paths/report.txt |
 | `make studies` | runs the decoder benches dec_levels, compare_cmos and lp12 through `signoff sim` at tt and ss and prints their figures |
 
 Both `make` and `make check` set up their own Python environment in .venv from pyproject.toml. CI runs `make check` and never runs `make views`, so the committed views are compared with freshly built ones and are never overwritten by them. After a change that alters a view, run `make views` and commit the result.
