@@ -539,7 +539,7 @@ The simulator's conductance floor gmin is 1e-18 S in the characteriser and in ev
 Figures
 -------
 
-The figures below come from the ``make views`` run whose Liberty is committed. The delays are those of the middle point of the index, the third slew and the 4 fF load.
+The figures below come from the ``make views`` run whose Liberty is committed. The delays are those of the middle point of the index, the third slew and the 4 fF load, which lies within every output's limit.
 
 .. list-table:: Characterised figures
    :header-rows: 1
