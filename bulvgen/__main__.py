@@ -88,7 +88,10 @@ def main(argv=None):
                                    args.jobs)
             heavier = paths.matrix(tuple(paths.METHODS), out / "paths" / "heavier", out / "lib", out / "extracted",
                                    args.corner, args.jobs, heavier=True)
-            text = paths.report(results) + "\n" + paths.report(heavier, "loads above the limit")
+            beside = paths.matrix(tuple(paths.METHODS), out / "paths" / "beside", out / "lib", out / "extracted",
+                                  args.corner, args.jobs, arcs=paths.beside_arcs(), middle=True)
+            text = "\n".join([paths.report(results), paths.report(heavier, "loads above the limit"),
+                              paths.report(beside, "arcs beside a pass device, at the middle slew")])
             print(lef.write_text(out / "paths" / "report.txt", text))
             print(text, end="")
             return 0

@@ -43,6 +43,7 @@ class PassArc:
     kind: str
     edges: tuple
     side: tuple
+    inverting: bool = False
 
     @property
     def label(self):
@@ -70,6 +71,27 @@ def pass_arcs(registry=None):
     return found
 
 
+def beside_arcs(registry=None):
+    """Every other arc from the input of a pass device, in the side state that opens the device, so that its driver
+    also charges the pass output."""
+    registry = cells.CELLS if registry is None else registry
+    found = []
+    for device in pass_arcs(registry):
+        entry = registry[device.cell]
+        side = dict(device.side)
+        for output, function in entry.functions.items():
+            tree = logic.parse(function)
+            if output == device.output or device.pin not in logic.pins(tree):
+                continue
+            low = logic.evaluate(tree, {**side, device.pin: 0})
+            high = logic.evaluate(tree, {**side, device.pin: 1})
+            if low == high:
+                continue
+            found.append(PassArc(device.cell, device.pin, output, f"beside the {device.kind} of {device.output}", (),
+                                 device.side, inverting=bool(low)))
+    return found
+
+
 @dataclass(frozen=True)
 class Point:
     """One path at one input slew in ns, one total load on the pass output in F and one edge of the path's input."""
@@ -87,9 +109,11 @@ def other(edge):
     return "fall" if edge == "rise" else "rise"
 
 
-def stage_edges(edge):
-    """The edge at the driver's output, the pass output and the receiver's output for an edge of the path's input."""
-    return {"driver": other(edge), "pass": other(edge), "receiver": edge}
+def stage_edges(arc, edge):
+    """The edge at the driver's output, the cell's output and the receiver's output for an edge of the path's
+    input."""
+    output = edge if arc.inverting else other(edge)
+    return {"driver": other(edge), "pass": output, "receiver": other(output)}
 
 
 @dataclass(frozen=True)
@@ -147,16 +171,16 @@ def read_max_capacitance(path, cell, pin):
     return float(pins[0].attributes["max_capacitance"]) * 1e-12
 
 
-def points(path, libraries, heavier=False):
-    """Every table slew at the path's input, every load from one receiver input to the output's max_capacitance,
-    or the heavier loads beyond it, and both edges."""
+def points(path, libraries, heavier=False, slews=()):
+    """Every table slew at the path's input, or the given ones, every load from one receiver input to the output's
+    max_capacitance, or the heavier loads beyond it, and both edges."""
     receiver = read_pin_capacitance(libraries[RECEIVER], RECEIVER, "A")
     limit = read_max_capacitance(libraries[path.arc.cell], path.arc.cell, path.arc.output)
     totals = [receiver] + [load for load in LOADS if receiver < load < limit] + [limit]
     if heavier:
         totals = [load for load in HEAVIER if load > limit]
     return [Point(slew, load, edge, load - receiver)
-            for slew in path.corner.conditions.slews for load in totals for edge in ("rise", "fall")]
+            for slew in slews or path.corner.conditions.slews for load in totals for edge in ("rise", "fall")]
 
 
 # ngspice
@@ -212,7 +236,7 @@ def point_block(path, index, point):
 
     # the run goes one step past the end, because a measure at its very last time point can fail
     lines.append(f"tran {step:.6g} {stop + step:.6g} 0 {step:.6g}")
-    edges = {"input": point.edge, **stage_edges(point.edge)}
+    edges = {"input": point.edge, **stage_edges(path.arc, point.edge)}
     for stage, net in NETS.items():
         lines.append(f"meas tran {stage}_middle when v({net})={table.delay_threshold * vdd:g} {edges[stage]}=1")
     for stage in ("pass", "receiver"):
@@ -253,10 +277,11 @@ def final_levels(path, point):
     after = int(point.edge == "rise")
     values = {**dict(arc.side), arc.pin: 1 - after}
     functions = cells.CELLS[arc.cell].functions
-    levels = {"path_in": after, "pass_in": 1 - after, "pass_out": 1 - after, "path_out": after}
-    for output in functions:
-        if output != arc.output:
-            levels[f"off_{output.lower()}"] = int(logic.evaluate(logic.parse(functions[output]), values))
+    output = int(logic.evaluate(logic.parse(functions[arc.output]), values))
+    levels = {"path_in": after, "pass_in": 1 - after, "pass_out": output, "path_out": 1 - output}
+    for name in functions:
+        if name != arc.output:
+            levels[f"off_{name.lower()}"] = int(logic.evaluate(logic.parse(functions[name]), values))
     return levels
 
 
@@ -440,13 +465,14 @@ class Job:
     extracted: Path
     options: str
     heavier: bool = False
+    slews: tuple = ()
 
 
 def simulate(job):
     """The simulation of every point of one path; it does not depend on the method."""
     path = job.path
     libraries = libraries_of(path, job.lib)
-    chosen = points(path, libraries, job.heavier)
+    chosen = points(path, libraries, job.heavier, job.slews)
     gmin = conditions.floor(job.options)
     header = spice.header(path.corner.name, gmin, path.corner.temp)
     text = spice.run(deck(path, netlists_of(path, job.extracted), header, chosen), job.folder / "spice", "path",
@@ -476,8 +502,13 @@ def work(job):
     return found
 
 
+def middle_slew(corner):
+    slews = corner.conditions.slews
+    return (slews[len(slews) // 2],)
+
+
 def matrix(methods=("plain",), folder="build/paths", lib="build/lib", extracted="build/extracted", corner_names=None,
-           workers=None, heavier=False):
+           workers=None, heavier=False, arcs=None, middle=False):
     """Every pass arc driven by every driver at every locked corner, simulated by ngspice and timed by OpenSTA with
     each method, as {method: [Compared]}."""
     unknown = [method for method in methods if method not in METHODS]
@@ -487,9 +518,9 @@ def matrix(methods=("plain",), folder="build/paths", lib="build/lib", extracted=
     chosen = corner_names or list(known)
     options = conditions.options()
     jobs = [Job(PassPath(arc, driver, known[corner]), tuple(methods),
-                Path(folder) / f"{arc.cell}_{arc.output}_{driver}_{corner}", Path(lib), Path(extracted), options,
-                heavier)
-            for arc in pass_arcs() for driver in DRIVERS for corner in chosen]
+                Path(folder) / f"{arc.cell}_{arc.pin}_{arc.output}_{driver}_{corner}", Path(lib), Path(extracted), options,
+                heavier, middle_slew(known[corner]) if middle else ())
+            for arc in (pass_arcs() if arcs is None else arcs) for driver in DRIVERS for corner in chosen]
     results = {method: [] for method in methods}
     with ProcessPoolExecutor(max_workers=workers or os.cpu_count()) as pool:
         for found in pool.map(work, jobs):
@@ -518,7 +549,7 @@ def by_edge(compared):
     {(kind, edge, pass edge or not, stage): (least, greatest)}."""
     ranges = {}
     for item in compared:
-        edge = stage_edges(item.point.edge)["pass"]
+        edge = stage_edges(item.path.arc, item.point.edge)["pass"]
         passed = edge in item.path.arc.edges
         for stage in STAGES:
             key = (item.path.arc.kind, edge, passed, stage)
@@ -540,8 +571,9 @@ def stage_delays(compared, corner_loads):
         if not any(abs(item.point.load - load) < 1e-18 for load in corner_loads.get(item.path.corner.name, ())):
             continue
         spice, sta = item.spice.arrival, item.sta.arrival
-        rows.append((item.path.arc.label, item.path.corner.name, item.point.load, stage_edges(item.point.edge)["pass"],
-                     spice["driver"], spice["pass"] - spice["driver"], sta["driver"], sta["pass"] - sta["driver"]))
+        edge = stage_edges(item.path.arc, item.point.edge)["pass"]
+        rows.append((item.path.arc.label, item.path.corner.name, item.point.load, edge, spice["driver"],
+                     spice["pass"] - spice["driver"], sta["driver"], sta["pass"] - sta["driver"]))
     return sorted(rows)
 
 
@@ -552,8 +584,8 @@ def report(results, title="whole-path matrix"):
         for (cell, corner), (low, high) in sorted(by_cell(compared).items()):
             lines.append(f"  {cell} {corner}: least {where(low)}; greatest {where(high)}")
         for (kind, edge, passed, stage), (low, high) in sorted(by_edge(compared).items()):
-            role = "pass edge" if passed else "other edge"
-            lines.append(f"  {kind} output {edge} ({role}), {stage} stage: {low:.3f} to {high:.3f}")
+            role = " (pass edge)" if passed else " (other edge)" if kind in (cells.TRANSMISSION_GATE, cells.DVL) else ""
+            lines.append(f"  {kind} output {edge}{role}, {stage} stage: {low:.3f} to {high:.3f}")
         corners = {}
         for item in compared:
             corners.setdefault(item.path.corner.name, set()).add(item.point.load)

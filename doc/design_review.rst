@@ -233,9 +233,9 @@ Findings of the reviews of the built library
      - ``test_matrix_covers_every_arc_slew_load_edge_and_corner`` and ``test_method_keeps_every_stage_within_bounds`` in ``tests/test_paths.py``, with the paths and corners that stay outside listed in ``signoff/pending``.
    * - 11
      - The rising slew of I3 in that path was 0.75 of ngspice.
-     - low
+     - medium
      - A probe found the cause. With B high, I1 hangs on A through its nfet and returns its charge through A into A's driver, which holds A near VSS while the pfet gated by A pulls I3 up. The shape of a library cell's output edge closes 2 to 4% of the gap, so the characteriser keeps the straight ramp and sign-off's waveform stays the default.
-     - Not covered by a test. ``library:paths:i3_rising_slew`` in ``signoff/pending`` states the gap and its cause.
+     - ``test_rising_slew_of_i3_beside_the_dvl_of_i1`` in ``tests/test_paths.py``, a listed miss at 0.805 at tt and 0.792 at ss, and ``test_arc_beside_a_pass_device_keeps_every_stage_within_bounds`` for every arc beside a pass device. ``library:paths:i3_rising_slew`` in ``signoff/pending`` states the gap and its cause.
    * - 12
      - The DVL outputs D2 and I1 with one bu_inv_1 input behind the device were 0.81 to 0.83 of ngspice at tt and 0.79 to 0.80 at ss at the stage after them.
      - high

@@ -656,7 +656,7 @@ In six arcs of the decoders an input reaches the output through a pass device, s
 
 ``python -m bulvgen paths`` (``make paths``) and ``tests/test_paths.py`` time a path through each pass arc in OpenSTA and in ngspice of the extracted cells. A straight ramp drives bu_inv_1, whose output drives the pass input, and the pass output drives one bu_inv_1 input and a capacitor that makes up the load behind the device. The other input holds the state that opens the device, and every output that leaves the path carries 4 fF. Each path runs at every table slew of its corner at the path's input, at both edges, and at loads behind the device from one bu_inv_1 input through 4 fF up to the output's ``max_capacitance``, 360 points in all. The arrival at each stage, counted from the 50% crossing of the path's input, is compared with the simulation. Static timing is safe where it is never more than 5% early and at most 30% late at any stage.
 
-The library's method has two parts. The pass outputs carry a ``max_capacitance`` of 8 fF, where every other output has the 25 fF of the tables, and a heavier load goes behind a buffer. The load behind a pass device is counted twice, so a user adds the total load of each pass output's net to that net once more before timing it, for example ``set_load`` with the net's wire capacitance plus its pin and wire load. The matrix applies it on a netlist without parasitics, and a block timed with extracted parasitics has not been run with it.
+The library's method has two parts. The pass outputs carry a ``max_capacitance`` of 8 fF, where every other output has the 25 fF of the tables, and a heavier load goes behind a buffer. The load behind a pass device is counted twice, so a user adds the total load of each pass output's net to that net once more before timing it, for example ``set_load`` with the net's wire capacitance plus its pin and wire load. The matrix applies it on a netlist without parasitics. With parasitics read from SPEF, OpenSTA 3.1.0 still adds a net's ``set_load`` to them, which a test on a small SPEF of the project's own shows, but no extracted block has been timed against its simulation with the method.
 
 .. list-table:: Worst stage of the matrix, STA arrival over ngspice, from ``make paths`` on the committed Liberty
    :header-rows: 1
@@ -878,7 +878,54 @@ A load above 8 fF belongs behind a buffer. Where a user times one anyway, the ``
 
 With the method the driver's stage stays early above the limit, down to 0.755 at 25 fF, so the limit stands.
 
-An input that feeds a pass device also slows the cell's other arcs from that input, which the matrix does not time. With B high, I1 of bu_dec2to4i_1 hangs on A through its nfet, so after A falls, I1's charge flows back through A into its driver and holds A some 20 mV above VSS while the pfet gated by A pulls I3 up. A probe run of a four-stage path through B to D1 and A to I3 gave 0.805 of ngspice for the rising slew of I3 at tt and 0.789 at ss, and the shape of a bu_inv_1 output edge in place of the straight ramp closed only 2 to 4% of that gap. The characteriser therefore keeps the straight ramp, and ``signoff/pending`` lists the gap with its cause.
+An input that feeds a pass device also slows the cell's other arcs from that input, because its driver charges the pass output as well, and the method does not correct them. ``tests/test_paths.py`` times each such arc in the side state that opens the device, at the middle slew, with the same paths and loads up to each output's limit, and times three arcs whose input feeds no pass device for comparison.
+
+.. list-table:: Earliest stage, STA arrival over ngspice, without any method, from ``tests/test_paths.py``
+   :header-rows: 1
+   :widths: 34 34 16 16
+
+   * - arc
+     - held input and device beside it
+     - tt
+     - ss
+   * - B to D0 of bu_dec2to4_1
+     - A low, transmission gate of D1
+     - 0.824
+     - 0.792
+   * - B to D2 of bu_dec2to4_1
+     - A high, transmission gate of D3
+     - 0.857
+     - 0.838
+   * - A to D0 of bu_dec2to4_1
+     - B low, DVL device of D2
+     - 0.786
+     - 0.737
+   * - B to I1 of bu_dec2to4i_1
+     - A low, transmission gate of I0
+     - 0.827
+     - 0.793
+   * - B to I3 of bu_dec2to4i_1
+     - A high, transmission gate of I2
+     - 0.881
+     - 0.862
+   * - A to I3 of bu_dec2to4i_1
+     - B high, DVL device of I1
+     - 0.876
+     - 0.854
+   * - A to Y of bu_inv_1
+     - none
+     - 0.941
+     - 0.920
+   * - A to D3 of bu_dec2to4_1
+     - B high, none
+     - 0.972
+     - 0.955
+   * - A to I0 of bu_dec2to4i_1
+     - B low, none
+     - 0.960
+     - 0.948
+
+The arcs without a pass device miss only at the heaviest loads, and only slightly, because a cell's output edge is not the straight ramp of the tables. With B high, I1 hangs on A through its nfet, so after A falls, I1's charge flows back through A into its driver and holds A some 20 mV above VSS while the pfet gated by A pulls I3 up. The rising slew of I3 at 4 fF is then 0.805 of ngspice at tt and 0.792 at ss. In a probe run, the shape of a bu_inv_1 output edge in place of the straight ramp closed only 2 to 4% of that gap, so the characteriser keeps the straight ramp. ``signoff/pending`` lists every arc of this table that misses, with its figure.
 
 Build flow
 ==========

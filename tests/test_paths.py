@@ -6,7 +6,7 @@ import pytest
 
 from bulvgen import conditions, liberty, paths
 from bulvgen.cells import DVL, TRANSMISSION_GATE, Cell, Pass
-from bulvgen.paths import Compared, PassPath, PathError, Point, Timing
+from bulvgen.paths import Compared, PassArc, PassPath, PathError, Point, Timing
 from bulvgen.spice import SimulationError
 
 CORNERS = conditions.corners()
@@ -68,6 +68,18 @@ def test_side_state_opens_the_device():
     sides = {item.output: item.side for item in paths.pass_arcs()}
     assert sides == {"D1": (("A", 0),), "D3": (("A", 1),), "D2": (("B", 0),), "I0": (("A", 0),),
                      "I2": (("A", 1),), "I1": (("B", 1),)}
+
+
+def test_arcs_beside_each_pass_device():
+    found = [(item.cell, item.pin, item.output, item.side, item.inverting) for item in paths.beside_arcs()]
+    assert found == [
+        ("bu_dec2to4_1", "B", "D0", (("A", 0),), True),
+        ("bu_dec2to4_1", "B", "D2", (("A", 1),), True),
+        ("bu_dec2to4_1", "A", "D0", (("B", 0),), True),
+        ("bu_dec2to4i_1", "B", "I1", (("A", 0),), True),
+        ("bu_dec2to4i_1", "B", "I3", (("A", 1),), True),
+        ("bu_dec2to4i_1", "A", "I3", (("B", 1),), True),
+    ]
 
 
 def made_up(function, pin="B"):
@@ -297,6 +309,99 @@ def test_method_keeps_every_stage_within_bounds(results, key):
     assert [f"{item.label}, {stage} stage, {ratio:.3f}" for item, stage, ratio in paths.outside(chosen)] == []
 
 
+# arcs beside a pass device
+
+# (cell, input, output, corner) of every arc beside a pass device, with its worst stage without any method
+BESIDE = {
+    ("bu_dec2to4_1", "B", "D0", "tt"): "least 0.824 at the receiver stage (8 fF, input fall)",
+    ("bu_dec2to4_1", "B", "D0", "ss"): "least 0.792 at the receiver stage (8 fF, input fall)",
+    ("bu_dec2to4_1", "B", "D2", "tt"): "least 0.857 at the pass stage (8 fF, input fall)",
+    ("bu_dec2to4_1", "B", "D2", "ss"): "least 0.838 at the pass stage (8 fF, input fall)",
+    ("bu_dec2to4_1", "A", "D0", "tt"): "least 0.786 at the receiver stage (8 fF, input fall)",
+    ("bu_dec2to4_1", "A", "D0", "ss"): "least 0.737 at the receiver stage (8 fF, input fall)",
+    ("bu_dec2to4i_1", "B", "I1", "tt"): "least 0.827 at the receiver stage (8 fF, input fall)",
+    ("bu_dec2to4i_1", "B", "I1", "ss"): "least 0.793 at the receiver stage (8 fF, input fall)",
+    ("bu_dec2to4i_1", "B", "I3", "tt"): "least 0.881 at the receiver stage (4 fF, input rise)",
+    ("bu_dec2to4i_1", "B", "I3", "ss"): "least 0.862 at the receiver stage (4 fF, input rise)",
+    ("bu_dec2to4i_1", "A", "I3", "tt"): "least 0.876 at the receiver stage (8 fF, input rise)",
+    ("bu_dec2to4i_1", "A", "I3", "ss"): "least 0.854 at the receiver stage (4 fF, input rise)",
+}
+
+
+@pytest.fixture(scope="module")
+def beside(tmp_path_factory):
+    return paths.matrix(("plain",), tmp_path_factory.mktemp("beside"), arcs=paths.beside_arcs(), middle=True,
+                        workers=os.cpu_count())["plain"]
+
+
+def beside_cases():
+    for item in paths.beside_arcs():
+        for corner in CORNERS:
+            key = (item.cell, item.pin, item.output, corner)
+            yield pytest.param(key, marks=[pytest.mark.xfail(strict=True, reason=BESIDE[key])], id="-".join(key))
+
+
+def test_arcs_beside_run_every_load_and_edge_at_the_middle_slew(beside):
+    for arc in paths.beside_arcs():
+        for name, corner in CORNERS.items():
+            path = PassPath(arc, "bu_inv_1", corner)
+            chosen = [(item.point.slew, item.point.load, item.point.edge) for item in beside
+                      if item.path.arc == arc and item.path.corner.name == name]
+            libraries = paths.libraries_of(path, BUILD_LIB)
+            expected = paths.points(path, libraries, slews=paths.middle_slew(corner))
+            assert sorted(chosen) == sorted((point.slew, point.load, point.edge) for point in expected)
+            assert len(chosen) >= 6
+
+
+@pytest.mark.parametrize("key", beside_cases())
+def test_arc_beside_a_pass_device_keeps_every_stage_within_bounds(beside, key):
+    chosen = [item for item in beside
+              if (item.path.arc.cell, item.path.arc.pin, item.path.arc.output, item.path.corner.name) == key]
+    assert chosen
+    assert [f"{item.label}, {stage} stage, {ratio:.3f}" for item, stage, ratio in paths.outside(chosen)] == []
+
+
+@pytest.mark.parametrize("corner", [pytest.param("tt", marks=pytest.mark.xfail(strict=True, reason="0.805")),
+                                    pytest.param("ss", marks=pytest.mark.xfail(strict=True, reason="0.792"))])
+def test_rising_slew_of_i3_beside_the_dvl_of_i1(beside, corner):
+    """I3 rises after A falls, while I1 returns its charge through A into A's driver."""
+    item = next(item for item in beside
+                if (item.path.arc.pin, item.path.arc.output, item.path.corner.name) == ("A", "I3", corner)
+                and item.point.load == pytest.approx(4e-15) and item.point.edge == "rise")
+    assert item.sta.slew["pass"] / item.spice.slew["pass"] >= 1 - paths.OPTIMISM
+
+
+# arcs whose input feeds no pass device, at the middle slew, for comparison
+REFERENCE = {
+    PassArc("bu_inv_1", "A", "Y", "no pass device", (), (), True): {
+        "tt": "least 0.941 at the receiver stage with 25 fF", "ss": "least 0.920 at the receiver stage with 25 fF"},
+    PassArc("bu_dec2to4_1", "A", "D3", "no pass device", (), (("B", 1),)): {},
+    PassArc("bu_dec2to4i_1", "A", "I0", "no pass device", (), (("B", 0),)): {
+        "ss": "least 0.948 at the receiver stage with 8 fF"},
+}
+
+
+@pytest.fixture(scope="module")
+def reference(tmp_path_factory):
+    return paths.matrix(("plain",), tmp_path_factory.mktemp("reference"), arcs=list(REFERENCE), middle=True,
+                        workers=os.cpu_count())["plain"]
+
+
+def reference_cases():
+    for arc, misses in REFERENCE.items():
+        for corner in CORNERS:
+            marks = [pytest.mark.xfail(strict=True, reason=misses[corner])] if corner in misses else []
+            yield pytest.param((arc, corner), marks=marks, id=f"{arc.cell}-{arc.pin}-{arc.output}-{corner}")
+
+
+@pytest.mark.parametrize("case", reference_cases())
+def test_arc_without_a_pass_device_keeps_every_stage_within_bounds(reference, case):
+    arc, corner = case
+    chosen = [item for item in reference if item.path.arc == arc and item.path.corner.name == corner]
+    assert chosen
+    assert [f"{item.label}, {stage} stage, {ratio:.3f}" for item, stage, ratio in paths.outside(chosen)] == []
+
+
 # one figure against a second simulation
 
 def interpolated(library, cell, pin, output, edge, slew, load):
@@ -377,3 +482,25 @@ def test_no_delay_calculator_loads_the_driver_with_receiver_capacitance(tmp_path
         text = paths.power.run_sta(script, tmp_path / folder, "path")
         arrivals.append(paths.read_sta(path, text, 1, folder)[0].arrival["driver"])
     assert arrivals[1] == arrivals[0]
+
+
+def test_load_on_the_net_adds_to_extracted_parasitics(tmp_path):
+    """The method's set_load still counts once a block's parasitics are read."""
+    path = PassPath(arc(), "bu_inv_1", TT)
+    netlist = tmp_path / "path.v"
+    netlist.write_text(paths.power.verilog(path.design()))
+    point = Point(60, 4e-15, "fall", 2e-15)
+    spef = (Path(__file__).parent / "cases" / "pass_path.spef").resolve()
+
+    def parasitics(path, point, libraries):
+        return [f"read_spef {spef}"]
+
+    def parasitics_and_method(path, point, libraries):
+        return parasitics(path, point, libraries) + paths.behind_twice(path, point, libraries)
+
+    arrivals = []
+    for name, method in (("plain", parasitics), ("method", parasitics_and_method)):
+        script = paths.sta_script(path, libraries(), netlist, [point], method)
+        text = paths.power.run_sta(script, tmp_path / name, "path")
+        arrivals.append(paths.read_sta(path, text, 1, name)[0].arrival["pass"])
+    assert arrivals[1] > arrivals[0] * 1.1
