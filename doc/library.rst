@@ -656,7 +656,7 @@ In six arcs of the decoders an input reaches the output through a pass device, s
 
 ``python -m bulvgen paths`` (``make paths``) and ``tests/test_paths.py`` time a path through each pass arc in OpenSTA and in ngspice of the extracted cells. A straight ramp drives bu_inv_1, whose output drives the pass input, and the pass output drives one bu_inv_1 input and a capacitor that makes up the load behind the device. The other input holds the state that opens the device, and every output that leaves the path carries 4 fF. Each path runs at every table slew of its corner at the path's input, at both edges, and at loads behind the device from one bu_inv_1 input through 4 fF up to the output's ``max_capacitance``, 360 points in all. The arrival at each stage, counted from the 50% crossing of the path's input, is compared with the simulation. Static timing is safe where it is never more than 5% early and at most 30% late at any stage.
 
-The library's method has two parts. The pass outputs carry a ``max_capacitance`` of 8 fF, where every other output has the 25 fF of the tables, and a heavier load goes behind a buffer. The load behind a pass device is counted twice, so a user adds the total load of each pass output's net to that net once more before timing it, for example ``set_load`` with the net's wire capacitance plus its pin and wire load. The matrix applies it on a netlist without parasitics. With parasitics read from SPEF, OpenSTA 3.1.0 still adds a net's ``set_load`` to them, which a test on a small SPEF of the project's own shows, but no extracted block has been timed against its simulation with the method.
+The library's method has two parts. The pass outputs carry a ``max_capacitance`` of 8 fF, where every other output has the 25 fF of the tables, and a heavier load goes behind a buffer. The load behind a pass device is counted twice. Before timing, a user sets the wire load of each pass output's net with ``set_load`` to its own wire capacitance plus the net's whole load of pins and wire. The matrix applies it on a netlist without parasitics. With parasitics read from SPEF, OpenSTA 3.1.0 still adds a net's ``set_load`` to them, which a test on a small SPEF of the project's own shows, but no extracted block has been timed against its simulation with the method.
 
 .. list-table:: Worst stage of the matrix, STA arrival over ngspice, from ``make paths`` on the committed Liberty
    :header-rows: 1
