@@ -24,7 +24,7 @@ class Conditions:
     settled: float = 0.01
 
 
-# largest load behind a pass device, in pF, under which the library's path method keeps static timing within bounds
+# largest load behind a pass device, in pF, that the library's path method covers; a heavier one goes behind a buffer
 PASS_LIMIT = 0.008
 
 # delays at ss are about a hundred times those at tt
