@@ -20,9 +20,9 @@ LIBRARY_OWN := $(and $(filter $(abspath $(LIBRARY_BLOCK)),$(abspath $(BLOCK_NETL
 BLOCK_OUT := $(if $(LIBRARY_OWN),build/block,build/block/$(BLOCK_TOP))
 BLOCK_SIZE := --sites "$(BLOCK_SITES)" --rows "$(BLOCK_ROWS)" --utilisation "$(BLOCK_UTILISATION)"
 
-.PHONY: all tools gds lef extract lib verilog block-netlist block views test check signoff devices inverter-sizing studies paths clean
+.PHONY: all tools gds lef extract lib verilog sta block-netlist block views test check signoff devices inverter-sizing studies paths power clean
 
-all: tools block-netlist gds lef extract lib verilog block
+all: tools block-netlist gds lef extract lib verilog sta block
 
 $(PY): pyproject.toml
 	$(PYTHON3) -m venv $(VENV)
@@ -49,6 +49,10 @@ lib: extract lef
 verilog: lib
 	$(PY) -m bulvgen verilog
 
+# the pass outputs and their limits that the library's OpenSTA command reads
+sta: lib
+	$(PY) -m bulvgen sta
+
 # the netlist is read and checked before any cell is drawn
 # only the library's own block must use every cell that the registry marks for it
 block-netlist: $(PY)
@@ -64,16 +68,21 @@ block: block-netlist gds lef
 	  -rd gds_files="$(CELLS:%=build/gds/%.gds)" -rd lef_files="$(TECH_LEF) build/lef/unitbu.lef $(CELLS:%=build/lef/%.lef)" \
 	  -rd layer_map=$(LAYER_MAP)
 
-# copies the built views into the committed folders; CI never runs this
 # whole paths through every pass device, in OpenSTA and in ngspice of the extracted cells
 paths: lib
 	$(PY) -m bulvgen paths
 
-views: lef lib verilog
+# the energy per period of the decoder driven by two inverters, in OpenSTA and in ngspice of the extracted cells at tt
+power: lib
+	$(PY) -m bulvgen power
+
+# copies the built views into the committed folders; CI never runs this
+views: lef lib verilog sta
 	mkdir -p lef verilog
 	cp build/lef/*.lef lef/
 	for corner in build/lib/*/; do mkdir -p lib/$$(basename $$corner) && cp $$corner*.lib lib/$$(basename $$corner)/; done
 	cp build/verilog/*.v verilog/
+	cp build/sta/pass_outputs.tcl sta/
 
 test: $(PY)
 	$(PY) -m pytest -q

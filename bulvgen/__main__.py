@@ -3,7 +3,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from bulvgen import block, cells, characterise, conditions, gds, lef, paths, template, verilog
+from bulvgen import block, cells, characterise, conditions, gds, lef, paths, power, template, verilog
 from bulvgen.errors import InputError
 
 TOOLS = ("ngspice", "magic", "netgen", "klayout", "openroad", "sta", "yosys", "signoff")
@@ -26,7 +26,7 @@ def check_taps(tech, tap, drawn):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bulvgen")
-    parser.add_argument("step", choices=("gds", "lef", "liberty", "verilog", "tools", "tap-pitch", "block-netlist", "block-route", "paths"))
+    parser.add_argument("step", choices=("gds", "lef", "liberty", "verilog", "tools", "tap-pitch", "block-netlist", "block-route", "paths", "power", "sta"))
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     parser.add_argument("--out", default="build", help="build folder")
     parser.add_argument("--kit", default=None, help="process kit under PDK_ROOT (default: $PDK or sky130A)")
@@ -94,6 +94,16 @@ def main(argv=None):
                               paths.report(beside, "arcs beside a pass device, at the middle slew")])
             print(lef.write_text(out / "paths" / "report.txt", text))
             print(text, end="")
+            return 0
+
+        if args.step == "sta":
+            print(lef.write_text(out / "sta" / paths.OUTPUTS_TABLE, paths.outputs_table(out / "lib", args.corner)))
+            return 0
+
+        if args.step == "power":
+            bench = power.run_bench(out / "power", out / "lib", out / "extracted")
+            power.check_settled(bench)
+            print(power.table(power.figures(bench)), end="")
             return 0
 
         if args.step == "liberty":

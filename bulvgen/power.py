@@ -359,3 +359,151 @@ def ratio(value, reference, what, limit=LIMIT):
     if abs(share - 1) > limit:
         raise PowerError(f"{what}: {value:.4g} against {reference:.4g}, a ratio of {share:.4f}, outside {limit:.0%}")
     return share
+
+
+# the decoder bench
+
+CORNER = "tt"
+CELLS = ("bu_inv_1", "bu_dec2to4_1")
+INSTANCES = ["a_driver", "b_driver", "decoder"]
+
+# a library cell drives each input of the decoder
+DESIGN = Design("power_decoder", ("in_a", "in_b"), ("d0", "d1", "d2", "d3"), (
+    Instance("a_driver", "bu_inv_1", {"A": "in_a", "Y": "a"}),
+    Instance("b_driver", "bu_inv_1", {"A": "in_b", "Y": "b"}),
+    Instance("decoder", "bu_dec2to4_1", {"A": "a", "B": "b", "D0": "d0", "D1": "d1", "D2": "d2", "D3": "d3"}),
+))
+OUTPUTS = ["decoder/D0", "decoder/D1", "decoder/D2", "decoder/D3"]
+
+# in_b rises and falls once a period, with A held low by in_a
+PERIOD = 8e-6
+SLEW = 60e-9
+
+# the second load only shows which supply charges each output
+LOADS = (4e-15, 10e-15)
+
+
+def bench_stimulus():
+    return Stimulus(conditions.corners()[CORNER], PERIOD, SLEW, LOADS[0], {"in_a": 1}, "in_b")
+
+
+def libraries_of(lib_folder):
+    """The bench's Liberty files at its corner, each of which must exist."""
+    found = []
+    for name in CELLS:
+        library = Path(lib_folder) / CORNER / f"{name}.lib"
+        if not library.is_file():
+            raise PowerError(f"{library}: no Liberty for {name}; run make first")
+        found.append(library)
+    return found
+
+
+def netlists_of(extracted):
+    """The bench's extracted netlists, each of which must exist."""
+    found = {}
+    for name in CELLS:
+        netlist = Path(extracted) / f"{name}.spice"
+        if not netlist.is_file():
+            raise PowerError(f"{netlist}: no extracted netlist for {name}; run make first")
+        found[name] = netlist
+    return found
+
+
+@dataclass
+class Bench:
+    report: str
+    simulation: Simulation
+
+
+def run_bench(folder, lib="build/lib", extracted="build/extracted"):
+    """OpenSTA's report on the Liberty and ngspice's simulation of the extracted cells, each in a folder of its own
+    under folder."""
+    libraries = libraries_of(lib)
+    netlists = netlists_of(extracted)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / f"{DESIGN.top}.v"
+    netlist.write_text(verilog(DESIGN))
+    report = run_sta(sta_script(libraries, netlist, DESIGN, bench_stimulus()), folder / "sta")
+    floor = conditions.floor(conditions.options())
+    text = deck(DESIGN, netlists, bench_stimulus(), spice.header(CORNER, gmin=floor), LOADS)
+    output = simulate(text, folder / "spice")
+    return Bench(report, read_simulation(output, DESIGN, bench_stimulus(), LOADS, str(folder / "spice")))
+
+
+def check_settled(bench):
+    """Every net of every run is on a rail at both ends of the period and ends it where it began."""
+    for run in bench.simulation.runs:
+        late = unsettled(run, bench_stimulus().corner)
+        if late:
+            raise PowerError(f"at {run.load * 1e15:g} fF, {', '.join(late)} did not settle in the period")
+
+
+def outputs_charged(simulation, instance):
+    light, heavy = simulation.runs
+    return charged(simulation.charge(light, instance), simulation.charge(heavy, instance), heavy.load - light.load,
+                   bench_stimulus().vdd)
+
+
+def decoder_internal(simulation):
+    """The decoder's supplies over the period, less its leakage and less C V2 for each output that they charge, in J.
+    """
+    run = simulation.runs[0]
+    return internal_energy(simulation.energy(run, "decoder"), simulation.leakage_energy("decoder", PERIOD),
+                           outputs_charged(simulation, "decoder"), run.load, bench_stimulus().vdd)
+
+
+@dataclass(frozen=True)
+class Figure:
+    """One energy per period from OpenSTA and from ngspice, in J; what names it in a message, label in a table."""
+    what: str
+    label: str
+    opensta: float
+    ngspice: float
+
+    def share(self):
+        """OpenSTA over ngspice, with no limit."""
+        return ratio(self.opensta, self.ngspice, self.what, limit=math.inf)
+
+
+def decoder_internal_figure(bench):
+    # the simulated figure leaves out the decoder's leakage and C V2 of D0, which its own supplies charge, as OpenSTA
+    # counts those as leakage and switching power, and D1 takes its charge from B's driver, not from the decoder
+    _, rows = read_report(bench.report, INSTANCES)
+    return Figure("decoder internal energy", "decoder internal", rows["decoder"].internal * PERIOD,
+                  decoder_internal(bench.simulation))
+
+
+def design_figure(bench):
+    # neither side counts the ideal sources of in_a and in_b, since OpenSTA has no instance to charge their nets to
+    # and the simulation adds the cells' supplies alone.  The Liberty's leakage of a cell includes what flows into
+    # its inputs, which the simulation finds in B's driver for the decoder and leaves with in_a's source for the
+    # first driver, where it is below a thousandth of a pW.
+    whole, _ = read_report(bench.report, INSTANCES)
+    run = bench.simulation.runs[0]
+    return Figure("design energy", "whole design", whole.total * PERIOD,
+                  sum(bench.simulation.energy(run, name) for name in INSTANCES))
+
+
+def decoder_figure(bench):
+    # OpenSTA charges the switching power of D1 to the decoder, while B's driver pays for it through the
+    # transmission gate
+    _, rows = read_report(bench.report, INSTANCES)
+    run = bench.simulation.runs[0]
+    return Figure("decoder energy", "decoder own total", rows["decoder"].total * PERIOD,
+                  bench.simulation.energy(run, "decoder"))
+
+
+def figures(bench):
+    return [decoder_internal_figure(bench), design_figure(bench), decoder_figure(bench)]
+
+
+def table(chosen):
+    """The figures as a table in fJ, with OpenSTA over ngspice to four decimals."""
+    rows = [("figure", "OpenSTA (fJ)", "ngspice (fJ)", "ratio")]
+    rows += [(figure.label, f"{figure.opensta * 1e15:.4g}", f"{figure.ngspice * 1e15:.4g}", f"{figure.share():.4f}")
+             for figure in chosen]
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    lines = ["  ".join([row[0].ljust(widths[0])] + [cell.rjust(width) for cell, width in zip(row[1:], widths[1:])])
+             for row in rows]
+    return "\n".join(lines) + "\n"

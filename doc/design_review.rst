@@ -30,7 +30,7 @@ Findings of the design review
      - Leakage of any cell at ss. The simulator's default conductance floor adds a junction current about fifty times the true off current, so leakage figures and the floating-input bench would measure the simulator rather than the cell.
      - medium
      - The characteriser and every sign-off simulation use the gmin of the ``[spice]`` options of the sign-off configuration, now 1e-18 S, a million times below the default. The plan's device table was taken again at a still lower floor. The inverter sizing study ran at 1e-15 S, as its section in the library reference states.
-     - The characteriser's test ``test_leakage_holds_at_a_thousandth_of_gmin`` compares every leakage state of bu_dec2to4_1 at ss with a run at a floor a thousand times lower and requires 10%. At 1e-15 S the floor was several times the leakage of every decoder state at ss, so the ``[spice]`` options and the characteriser now share a floor of 1e-18 S, at which the test passes. A sign-off run that printed each leakage state at both floors gave 0.0711 fW at 1e-18 S against 2.305 fW at 1e-15 S for bu_dec2to4_1 with both inputs low at ss, and 0.1156 fW against 0.6142 fW for bu_inv_1 with A high. At tt the two floors differed by under 1% in every state that it printed. The same comparison at 1e-15 S stays in the tests as ``test_leakage_at_the_former_floor``, a strict expected failure.
+     - The characteriser's test ``test_leakage_holds_at_a_thousandth_of_gmin`` compares every leakage state of bu_dec2to4_1 at ss with a run at a floor a thousand times lower and requires 10%. At 1e-15 S the floor was several times the leakage of every decoder state at ss, so the ``[spice]`` options and the characteriser now share a floor of 1e-18 S, at which the test passes. A sign-off run that printed each leakage state at both floors gave 0.0711 fW at 1e-18 S against 2.305 fW at 1e-15 S for bu_dec2to4_1 with both inputs low at ss, and 0.1156 fW against 0.6142 fW for bu_inv_1 with A high. At tt the two floors differed by under 1% in every state that it printed. The same comparison at 1e-15 S stays in the tests as ``test_leakage_at_the_former_floor``, a listed miss.
    * - 4
      - The input capacitance of any pin that feeds a pass device, such as B of both decoders. Through an open transmission gate the pin sees the output load, so a figure taken at the middle load differs from the sign-off tool's figure at the lightest load by more than its tolerance.
      - medium
@@ -152,12 +152,12 @@ The fourth review read the plan's rule for pass-device inputs, a limit on every 
      - A transmission-gate output's 10% limit is about one bu_inv_1 input, while each predecoder output of the release 0.3 block drives four bu_nor2_1 inputs, and with 8 fF behind the gate STA was 0.76 of ngspice at tt and 0.71 at ss.
      - high
      - The library states a method, the load behind the device counted twice with a limit of 8 fF, and its measured bounds over the matrix. Where it leaves a stage more than 5% early or more than 30% late, the path and corner stand in ``signoff/pending`` with the worst stage.
-     - ``test_method_keeps_every_stage_within_bounds`` in ``tests/test_paths.py``. The release 0.3 block timed against its extracted simulation waits for that block.
+     - ``test_method_keeps_every_stage_within_bounds`` in ``tests/test_paths.py``, a listed miss for every path and corner. The release 0.3 block timed against its extracted simulation waits for that block.
    * - 19
      - A limit set at the middle slew fails at others, 0.88 at ss with the fastest slew and 1.13 to 1.20 late at tt with the slowest.
      - medium
      - The matrix covers every table slew at both corners, and the early and late bounds are judged apart.
-     - ``test_just_past_either_bound_is_outside`` and ``test_method_keeps_every_stage_within_bounds`` in ``tests/test_paths.py``.
+     - ``test_just_past_either_bound_is_outside`` in ``tests/test_paths.py``, and ``test_method_keeps_every_stage_within_bounds``, a listed miss.
    * - 20
      - The remedy of adding the load behind the device to the input's net does not work on DVL outputs, because A's 50% crossing does not move with I1's load.
      - medium
@@ -230,12 +230,12 @@ Findings of the reviews of the built library
      - A four-stage path through B to D1 and A to I3 with one bu_inv_1 input behind each gate was timed by OpenSTA at 0.92 to 1.11 of ngspice at every stage. Sign-off re-simulates single arcs from an ideal ramp, so no check timed a path.
      - medium
      - The project times a matrix of whole paths through every pass arc, driven by bu_inv_1, at every table slew, both edges and both corners, from one bu_inv_1 input behind the device to the output's limit, and reports each stage.
-     - ``test_matrix_covers_every_arc_slew_load_edge_and_corner`` and ``test_method_keeps_every_stage_within_bounds`` in ``tests/test_paths.py``, with the paths and corners that stay outside listed in ``signoff/pending``.
+     - ``test_matrix_covers_every_arc_slew_load_edge_and_corner`` in ``tests/test_paths.py``. ``test_method_keeps_every_stage_within_bounds`` is a listed miss for every path and corner, as ``signoff/pending`` states.
    * - 11
      - The rising slew of I3 in that path was 0.75 of ngspice.
      - medium
-     - A probe found the cause. With B high, I1 hangs on A through its nfet and returns its charge through A into A's driver, which holds A near VSS while the pfet gated by A pulls I3 up. The shape of a library cell's output edge closes 2 to 4% of the gap, so the characteriser keeps the straight ramp and sign-off's waveform stays the default.
-     - ``test_rising_slew_of_i3_beside_the_dvl_of_i1`` in ``tests/test_paths.py``, a listed miss at 0.805 at tt and 0.792 at ss, and ``test_arc_beside_a_pass_device_keeps_every_stage_within_bounds`` for every arc beside a pass device. ``library:paths:i3_rising_slew`` in ``signoff/pending`` states the gap and its cause.
+     - A probe found the cause. With B high, I1 hangs on A through its nfet and returns its charge through A into A's driver, which holds A near VSS while the pfet gated by A pulls I3 up. The shape of a library cell's output edge closed only a small part of the gap, so the characteriser keeps the straight ramp and sign-off's waveform stays the default.
+     - Listed misses: ``test_rising_slew_of_i3_beside_the_dvl_of_i1`` and ``test_arc_beside_a_pass_device_keeps_every_stage_within_bounds`` in ``tests/test_paths.py``, each held to its figures by a pinning test. The rows ``library:paths:i3_rising_slew_tt`` and ``_ss`` in ``signoff/pending`` state the gap and its cause.
    * - 12
      - The DVL outputs D2 and I1 with one bu_inv_1 input behind the device were 0.81 to 0.83 of ngspice at tt and 0.79 to 0.80 at ss at the stage after them.
      - high
@@ -245,17 +245,17 @@ Findings of the reviews of the built library
      - A transmission-gate output stayed within 10% of ngspice at the middle slew only up to about 2.4 fF (I0) and 2.9 fF (D1) in total.
      - high
      - The limit on pass outputs is 8 fF and goes with the method, not alone.
-     - ``test_pass_outputs_carry_the_limit`` and ``test_method_keeps_every_stage_within_bounds`` in ``tests/test_paths.py``.
+     - ``test_pass_outputs_carry_the_limit`` in ``tests/test_paths.py``, and ``test_method_keeps_every_stage_within_bounds``, a listed miss.
    * - 14
      - D1 at that load with the fastest input slew was 0.88 of ngspice at ss.
      - medium
      - The matrix runs every table slew of each corner.
-     - ``test_method_keeps_every_stage_within_bounds`` in ``tests/test_paths.py``.
+     - ``test_method_keeps_every_stage_within_bounds`` in ``tests/test_paths.py``, a listed miss.
    * - 15
      - I0 with 8 fF behind the gate, as in the predecoders of the release 0.3 block, was 0.76 of ngspice at tt and 0.71 at ss.
      - high
      - The matrix reaches 8 fF, the limit, and the method brings I0 within the bounds there.
-     - The I0 cases of ``test_method_keeps_every_stage_within_bounds`` in ``tests/test_paths.py``; the tt case stays listed for one driver stage at 0.947.
+     - Listed misses: the I0 cases of ``test_method_keeps_every_stage_within_bounds`` in ``tests/test_paths.py``, whose figures ``signoff/pending`` gives.
    * - 16
      - B to D1 with 25 fF behind the gate was 0.675 of ngspice at tt and 0.628 at ss over the whole path.
      - high
@@ -271,3 +271,33 @@ Findings of the reviews of the built library
      - medium
      - The reference gives the error of both the remedy and the method for each kind of output and each edge.
      - The ranges by output edge of ``make paths``, from the same matrix as ``tests/test_paths.py``.
+   * - 19
+     - The library's method against its own limit. A ``set_load`` that doubles the load on a pass output's net made OpenSTA's capacitance check flag legal nets from 5.1 fF of real load, and its ``-violators`` form passed overruns below 1 fF. In OpenSTA 3.1.0 a ``set_load`` on a net takes the place of its SPEF parasitics, so with 8.60 fF of real load the net was timed at 4.19 fF, earlier than with no method, and the reference's claim that the load adds to SPEF rested on a test that set the load before the SPEF was read. Applied twice, the method doubled its own load. Sign-off's arcs check never judges the table columns that static timing reads under the method.
+     - high
+     - The library ships the method as the OpenSTA command ``bulvgen_pass_loads``, run after the last load is in place. It measures each pass net's real load of pins and wire, sets the net to twice that, keeps the loads it measured, and compares each real load with the limit itself. ``max_capacitance`` stays the real limit, and the row ``library:paths:method_columns`` of ``signoff/pending`` names the columns that sign-off does not judge.
+     - ``tests/test_pass_loads.py`` at tt and ss: ``test_load_just_past_the_limit``, ``test_parasitics_read_before_the_command_count``, ``test_port_loads_count``, ``test_second_run_changes_no_load``, ``test_load_set_again_is_measured_again``, ``test_pass_output_inside_a_hierarchy``, ``test_every_pass_output_of_the_registry_and_no_other``, ``test_design_without_a_pass_output``, ``test_design_without_the_library_liberty_fails`` and ``test_unlinked_design_fails``. The whole-path matrix runs the command as the method.
+   * - 20
+     - A stage judged only on its arrival from the path's input. The delay of the stages ahead dilutes a late stage's own error, so one stage at 0.849 of ngspice showed as 0.941. The review table named strict expected failures as the tests that cover findings.
+     - medium
+     - The matrix judges each stage's own delay as well as its arrival, against the same bounds. Under the method that adds 332 figures outside to the 92 arrivals, and every path and corner now has one. The review table says "listed miss" where the covering test is a strict expected failure.
+     - ``test_stage_delay_is_counted_from_the_stage_before``, ``test_pass_delay_outside_while_its_arrival_is_within`` and ``test_just_past_either_bound_is_outside`` in ``tests/test_paths.py``, and the listed misses of ``test_method_keeps_every_stage_within_bounds``.
+   * - 21
+     - Listed misses that are not held to their figures. A strict expected failure passes however far its figure drifts, each figure was typed in the test, ``signoff/pending`` and the reference, and one reason was the bare figure 0.805.
+     - medium
+     - One table of misses in ``tests/misses.py`` gives every expected failure's reason in the path and power tests. A pinning test holds each miss to its figure within 0.005, to its count of figures outside exactly and to the side of its bound, and a test compares the table with ``signoff/pending`` row by row. The reference gives no miss figure.
+     - ``test_listed_path_miss_keeps_its_figures``, ``test_listed_miss_beside_a_pass_device_keeps_its_figures``, ``test_listed_miss_without_a_pass_device_keeps_its_figures`` and ``test_listed_slew_miss_keeps_its_figure`` in ``tests/test_paths.py``, ``test_listed_energy_miss_keeps_its_figure`` in ``tests/test_power.py``, and ``tests/test_misses.py``, which covers a figure just past the pin, a changed count, a miss that heals, one that crosses its bound and the pending rows.
+   * - 22
+     - Two failures without a row in ``signoff/pending``: the decoder's own energy in the power test, a strict expected failure, and sign-off's arcs energy item on the edge of B with A low, which removes C·V² for both D0 and D1 where the cell's supplies charge D0 alone, reads 0.3251 fJ against the characteriser's 0.45 fJ, and passes.
+     - medium
+     - ``signoff/pending`` gains ``library:power:decoder_energy`` and the tool row ``library:tool:energy_cv2_through_pass_device``, which names the stand-in check.
+     - ``test_pending_rows_of_paths_and_power_are_listed_misses`` in ``tests/test_misses.py``, and ``test_transmission_gate_load_is_paid_by_the_input`` in ``tests/test_characterise.py`` for the tool row.
+   * - 23
+     - Figures in the reference from runs that were neither committed nor named: the block's utilisation sweep, three probe runs on the extracted cells, and the power table, which no test or command printed.
+     - low
+     - The sweep table and the probe figures left the reference. ``make power`` runs the power test's bench and prints its table, which the reference cites.
+     - ``test_power_step_prints_a_row_for_each_figure`` in ``tests/test_power.py``. The removals are not covered by a test.
+   * - 24
+     - Parts of the matrix without a test. ``by_edge``, which takes a least and a greatest, ``stage_delays`` and ``report`` were never run on known values, and no test would catch the rise and fall capacitance of a pin written the wrong way round, because the only second check used B, whose two figures differ by 0.01%.
+     - medium
+     - Tests on made-up points, and a second simulation of the driver stage of A of bu_dec2to4_1, whose rise and fall capacitances differ by about 1 fF. It measures A's charge over each edge in a deck of its own and times bu_inv_1 into a capacitor of that size.
+     - ``test_by_edge_takes_the_range_in_both_orders``, ``test_by_cell_keeps_each_measure_apart``, ``test_stage_delays_in_both_orders`` and ``test_report_of_a_small_matrix`` in ``tests/test_paths.py``, and ``tests/test_driver_stage.py``, whose swap test finds a Liberty with the two figures of A exchanged off by more than 4% at every edge and corner.

@@ -598,7 +598,7 @@ Energy in a power tool
 
 ``tests/test_power.py`` reads the Liberty as a power tool does. OpenSTA's ``report_power`` times one bu_dec2to4_1 whose inputs are driven by two bu_inv_1, with a 60 ns slew at the drivers' inputs, 4 fF on every output, A held low and B rising and falling once in each 8 us period. ngspice simulates the same circuit on the extracted cells with every cell on supplies of its own. The decoder's internal energy in the simulation is what its supplies deliver over the period, less its leakage and less C·V² for D0, which its VDDL charges. D1 takes its charge from B's driver through the transmission gate, which a second run with 10 fF loads shows. The test requires both the decoder's internal energy and the design's whole energy to agree within 5%.
 
-.. list-table:: Energy per period, OpenSTA against ngspice, from a run of the test's circuit on the committed Liberty
+.. list-table:: Energy per period, OpenSTA against ngspice, from ``make power`` on the committed Liberty
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -609,15 +609,19 @@ Energy in a power tool
    * - decoder internal energy
      - 0.4414
      - 0.4355
-     - 1.014
+     - 1.0136
    * - whole design, every cell's internal, switching and leakage energy
      - 4.864
      - 4.722
-     - 1.030
+     - 1.0301
+   * - decoder's own total, its internal, switching and leakage energy
+     - 2.472
+     - 1.451
+     - 1.7034
 
-Neither side counts the ideal sources on the drivers' inputs. OpenSTA charges the switching energy of D1 to the decoder, although B's driver pays for it, so the decoder's own total differs by a factor of 1.7 while the design's total agrees. That comparison stays in the test as an expected failure. When every output group held the whole edge, OpenSTA read 0.883 fJ of internal energy for the decoder, 2.03 times the simulation.
+Neither side counts the ideal sources on the drivers' inputs. OpenSTA charges the switching energy of D1 to the decoder, although B's driver pays for it, so the decoder's own total differs by a factor of 1.7 while the design's total agrees. That comparison is a listed miss in ``signoff/pending``. When every output group held the whole edge, OpenSTA read 0.883 fJ of internal energy for the decoder, 2.03 times the simulation.
 
-Sign-off's arcs check passes every energy item of the three cells. It passed all but two of the groups that held the whole edge as well, among them D1 from A of bu_dec2to4_1 at 1.511 fJ where the group now holds 0.7553 fJ, so it does not judge the share, and ``signoff/pending`` lists that with this test standing in. On the edge of B with A low, sign-off still removes C·V² for both outputs where the cell's supplies charge only D0, and reads 0.3251 fJ for the edge where the characteriser finds 0.45 fJ, and the item passes.
+Sign-off's arcs check passes every energy item of the three cells. It passed all but two of the groups that held the whole edge as well, among them D1 from A of bu_dec2to4_1 at 1.511 fJ where the group now holds 0.7553 fJ, so it does not judge the share, and ``signoff/pending`` lists that with this test standing in. On the edge of B with A low, sign-off still removes C·V² for both outputs where the cell's supplies charge only D0, and reads 0.3251 fJ for the edge where the characteriser finds 0.45 fJ, and the item passes. ``signoff/pending`` lists that as a shortcoming of the tool, with ``test_transmission_gate_load_is_paid_by_the_input`` standing in, which requires the decoder's supplies to charge D0 alone and B to charge D1 on that edge.
 
 Timing through pass devices
 ---------------------------
@@ -654,68 +658,146 @@ In six arcs of the decoders an input reaches the output through a pass device, s
      - DVL nfet gated by B
      - fall
 
-``python -m bulvgen paths`` (``make paths``) and ``tests/test_paths.py`` time a path through each pass arc in OpenSTA and in ngspice of the extracted cells. A straight ramp drives bu_inv_1, whose output drives the pass input, and the pass output drives one bu_inv_1 input and a capacitor that makes up the load behind the device. The other input holds the state that opens the device, and every output that leaves the path carries 4 fF. Each path runs at every table slew of its corner at the path's input, at both edges, and at loads behind the device from one bu_inv_1 input through 4 fF up to the output's ``max_capacitance``, 360 points in all. The arrival at each stage, counted from the 50% crossing of the path's input, is compared with the simulation. Static timing is safe where it is never more than 5% early and at most 30% late at any stage.
+``python -m bulvgen paths`` (``make paths``) and ``tests/test_paths.py`` time a path through each pass arc in OpenSTA and in ngspice of the extracted cells. A straight ramp drives bu_inv_1, whose output drives the pass input, and the pass output drives one bu_inv_1 input and a capacitor that makes up the load behind the device. The other input holds the state that opens the device, and every output that leaves the path carries 4 fF. Each path runs at every table slew of its corner at the path's input, at both edges, and at loads behind the device from one bu_inv_1 input through 4 fF up to the output's ``max_capacitance``, 360 points in all. Each stage is judged twice, on its arrival counted from the 50% crossing of the path's input and on its own delay from the 50% crossing of the stage before it, because an arrival dilutes the error of a late stage with the delay of the stages ahead of it. For the driver the two are one figure, so each point gives five. Static timing is safe where no figure is more than 5% early or more than 30% late.
 
-The library's method has two parts. The pass outputs carry a ``max_capacitance`` of 8 fF, where every other output has the 25 fF of the tables, and a heavier load goes behind a buffer. The load behind a pass device is counted twice. Before timing, a user sets the wire load of each pass output's net with ``set_load`` to its own wire capacitance plus the net's whole load of pins and wire. The matrix applies it on a netlist without parasitics. With parasitics read from SPEF, OpenSTA 3.1.0 still adds a net's ``set_load`` to them, which a test on a small SPEF of the project's own shows, but no extracted block has been timed against its simulation with the method.
+Method for pass outputs
+~~~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table:: Worst stage of the matrix, STA arrival over ngspice, from ``make paths`` on the committed Liberty
+The library's method has two parts. The pass outputs carry a ``max_capacitance`` of 8 fF, where every other output has the 25 fF of the tables, and a heavier load goes behind a buffer. The load behind a pass device is counted twice, so that static timing sees each pass output's net at twice its real load of pins and wire. The limit is 8 fF because the design review required the whole-path matrix to reach that load, which each predecoder output of the release 0.3 block drives through four bu_nor2_1 inputs and their wire. The method is judged up to the limit. Above it the driver's stage stays early under the method, down to 0.755 of ngspice at 25 fF in the ``make paths`` run, so the limit stands.
+
+The library ships the method as the OpenSTA command ``bulvgen_pass_loads`` in ``sta/pass_loads.tcl``. It reads the pass outputs of each cell and their limits from ``sta/pass_outputs.tcl``, which ``python -m bulvgen sta`` writes from the cell registry and the Liberty of every corner. A user runs it after the last load is in place.
+
+.. code-block:: tcl
+
+   read_liberty lib/tt/bu_inv_1.lib
+   read_liberty lib/tt/bu_dec2to4_1.lib
+   read_liberty lib/tt/bu_dec2to4i_1.lib
+   read_verilog top.v
+   link_design top
+   read_sdc top.sdc
+   read_spef top.spef
+   source sta/pass_loads.tcl
+   bulvgen_pass_loads
+   report_checks
+
+The command finds every pass output of every bu_dec2to4_1 and bu_dec2to4i_1 instance at any level of the hierarchy. For each net that one drives, it takes the real load, the pins' capacitance including port loads set by ``set_load`` on a port, and the wire capacitance from SPEF or from ``set_load`` on the net or port. It then sets the net's load so that the net holds twice the real load, and prints each net whose real load is above its limit.
+
+.. list-table:: What ``bulvgen_pass_loads`` prints and returns
    :header-rows: 1
-   :widths: 20 10 35 35
+   :widths: 35 65
+
+   * - case
+     - result
+   * - a net whose real load is above the limit
+     - the line ``bulvgen_pass_loads: net NET real load L fF over the limit of M fF``, and the net's name in the list that the command returns
+   * - every net
+     - one closing line with the count of pass output nets and of those over the limit
+   * - no connected pass output
+     - a line that says so, and an empty list
+   * - a decoder instance without the library's Liberty, or a design that is not linked
+     - an error that names the instance or the missing link
+
+The command compares each real load with the limit itself. OpenSTA's own capacitance check would judge the doubled load, and its ``-violators`` report passes small overruns. In OpenSTA 3.1.0 a ``set_load`` on a net takes the place of the net's SPEF parasitics, so the command lumps each pass net's RC network into one capacitance, and parasitics read after it are not seen on that net. The command keeps the real load that it measured on each net. Run again, it applies the same loads, and it measures a net again only where its load has been set anew since. Sign-off's arcs check draws its points from loads up to ``max_capacitance``, so it never judges the 10 fF and 25 fF columns that static timing reads under the method. ``signoff/pending`` names those columns, with the whole-path matrix as the check that reads them.
+
+``tests/test_pass_loads.py`` runs the command in OpenSTA on the committed Liberty of both corners. A net 0.05 fF under the limit stays silent and one 0.05 fF over it is reported. Parasitics read before the command, and a port's pin and wire loads, count in the real load. A second run changes no load, a load set again is measured again, and a pass output inside a submodule is found with the loads of both levels. The command doubles the six pass output nets of the registry and no other, and the tests cover a design with no pass output, one without the library's Liberty and one that is not linked.
+
+Matrix results
+~~~~~~~~~~~~~~
+
+.. list-table:: Worst figures of the matrix, STA over ngspice, from ``make paths`` on the committed Liberty
+   :header-rows: 1
+   :widths: 16 8 19 19 19 19
 
    * - cell
      - corner
-     - without the method, least and greatest
-     - with the method, least and greatest
+     - arrival, without the method
+     - own delay, without the method
+     - arrival, with the method
+     - own delay, with the method
    * - bu_dec2to4_1
      - tt
      - 0.727, 1.366
+     - 0.572, 1.960
      - 0.940, 1.486
+     - 0.769, 1.939
    * - bu_dec2to4_1
      - ss
      - 0.681, 1.359
+     - 0.510, 1.742
      - 0.906, 1.483
+     - 0.691, 1.799
    * - bu_dec2to4i_1
      - tt
      - 0.722, 1.350
+     - 0.654, 2.675
      - 0.902, 1.350
+     - 0.875, 2.719
    * - bu_dec2to4i_1
      - ss
      - 0.657, 1.328
+     - 0.588, 1.921
      - 0.883, 1.328
+     - 0.817, 1.894
 
-Without the method 383 of the 1,080 stage arrivals lie outside the bounds, and with it 92 do. ``signoff/pending`` lists every path and corner that still has one, with its worst stage. The worst arrivals with the method come from four causes.
+Each cell lists the least and the greatest figure. Without the method 916 of the 1,800 figures lie outside the bounds, 383 of them arrivals, and with it 424 do, 92 of them arrivals. Judging each stage's own delay thus adds 332 figures outside to those of the arrivals under the method, and every path and corner of the matrix now has one. ``signoff/pending`` lists each path and corner with its count and its least and greatest figure, and ``tests/test_paths.py`` holds every listed miss to its figures. The worst figures with the method come from five causes.
 
 * The driver's own stage is up to 1.37 late on the A inputs, whatever the load. STA loads the driver with A's pin capacitance, the charge over the whole swing as sign-off measures it, and in the simulation A crosses 50% earlier than that capacitor would let it.
 * The same stage is up to 10% early at the slowest slew and 8 fF, where the load behind the device slows the driver's output.
 * A set load cannot tell the edges apart. On the DVL outputs it makes the edge that the cell restores itself up to 1.46 late, and on D1 the falling edge up to 1.49 late.
 * The receiver stage of the DVL pass edges stays up to 12% early at the lightest load, where the load does not grow the correction.
+* The receiver's own delay follows the shape of the pass output's edge, which the tables read as a straight ramp of the same slew. At the slowest slews and the lightest load it is up to 2.72 late. For A to I1 at tt with a 600 ns slew and one bu_inv_1 input behind the device, the receiver takes 78.7 ns in ngspice and 213.9 ns in STA, though the pass output's slew is 288 ns in one and 317 ns in the other.
 
 .. list-table:: Range of STA over ngspice at the pass and receiver stages, by output edge, from the same run
    :header-rows: 1
-   :widths: 30 23 23 24
+   :widths: 22 12 22 22 22
 
    * - output and edge
+     - figure
      - without the method
      - with the method
      - load on the input's net instead
    * - transmission gate, rise
+     - arrival
      - 0.734 to 1.203
      - 1.001 to 1.272
      - 1.044 to 1.343
+   * - transmission gate, rise
+     - own delay
+     - 0.597 to 1.960
+     - 0.908 to 1.935
+     - 0.688 to 1.995
    * - transmission gate, fall
+     - arrival
      - 0.678 to 1.125
      - 0.949 to 1.486
      - 0.845 to 1.167
+   * - transmission gate, fall
+     - own delay
+     - 0.631 to 1.600
+     - 0.884 to 1.788
+     - 0.667 to 1.616
    * - DVL, edge passed from the input
+     - arrival
      - 0.657 to 1.049
      - 0.883 to 1.082
      - 0.799 to 1.204
+   * - DVL, edge passed from the input
+     - own delay
+     - 0.510 to 0.935
+     - 0.691 to 1.066
+     - 0.511 to 0.954
    * - DVL, edge that the cell restores
+     - arrival
      - 0.915 to 1.242
      - 1.023 to 1.457
      - 1.025 to 1.315
+   * - DVL, edge that the cell restores
+     - own delay
+     - 0.904 to 2.675
+     - 1.013 to 2.719
+     - 0.985 to 2.714
 
-Other methods were weighed on the same matrix. OpenSTA 3.1.0 reads ``receiver_capacitance`` groups, but none of its five delay calculators changed the driver's delay when the timing group of B to D1 carried 30 fF of them, which ``tests/test_paths.py`` shows for each calculator. One late derate per cell scales the table delay, while the missing time grows with the load behind the device from a share that is already large at the lightest load. Without the method, the earliest stage of D3 of bu_dec2to4_1 at tt is 0.93 of ngspice with one bu_inv_1 input behind the device and 0.74 with 8 fF. A driver that the library requires on pass inputs waits for bu_buf_2. Adding the load behind the device to the input's net, the remedy a user tries first, makes the driver's stage up to 2.50 late, because on the falling edge of the driver the open gate hardly slows the input node, and on a DVL input A's crossing does not move with the load at all.
+Other methods were weighed on the same matrix. OpenSTA 3.1.0 reads ``receiver_capacitance`` groups, but none of its five delay calculators changed the driver's delay when the timing group of B to D1 carried 30 fF of them, which ``tests/test_paths.py`` shows for each calculator. One late derate per cell scales the table delay, while the missing time grows with the load behind the device from a share that is already large at the lightest load. Without the method, the earliest arrival of D3 of bu_dec2to4_1 at tt is 0.93 of ngspice with one bu_inv_1 input behind the device and 0.74 with 8 fF. A driver that the library requires on pass inputs waits for bu_buf_2. Adding the load behind the device to the input's net, the remedy a user tries first, makes the driver's stage up to 2.50 late, because on the falling edge of the driver the open gate hardly slows the input node, and on a DVL input A's crossing does not move with the load at all.
 
 The table below gives, for each pass input driven by bu_inv_1 at the middle slew, the driver's delay and the pass arc's delay from the same simulations, at the lightest load and at 4 fF, the smaller of the middle load of the tables and the limit. The rise and fall columns name the edge of the pass output.
 
@@ -853,79 +935,85 @@ A load above 8 fF belongs behind a buffer. Where a user times one anyway, the ``
 
 .. list-table:: Range of STA over ngspice at the pass and receiver stages above the limit, 14 and 25 fF
    :header-rows: 1
-   :widths: 30 23 23 24
+   :widths: 22 12 22 22 22
 
    * - output and edge
+     - figure
      - without the method
      - with the method
      - load on the input's net instead
    * - transmission gate, rise
+     - arrival
      - 0.615 to 0.969
      - 0.998 to 1.470
      - 1.037 to 1.490
+   * - transmission gate, rise
+     - own delay
+     - 0.567 to 1.070
+     - 0.966 to 1.670
+     - 0.631 to 1.213
    * - transmission gate, fall
+     - arrival
      - 0.592 to 1.114
      - 0.969 to 2.020
      - 0.802 to 1.331
+   * - transmission gate, fall
+     - own delay
+     - 0.556 to 1.208
+     - 0.922 to 2.153
+     - 0.583 to 1.212
    * - DVL, edge passed from the input
+     - arrival
      - 0.588 to 0.938
      - 0.948 to 1.109
      - 0.797 to 1.365
+   * - DVL, edge passed from the input
+     - own delay
+     - 0.544 to 0.751
+     - 0.927 to 1.114
+     - 0.569 to 0.969
    * - DVL, edge that the cell restores
+     - arrival
      - 0.910 to 1.333
      - 1.180 to 2.286
      - 1.125 to 1.708
+   * - DVL, edge that the cell restores
+     - own delay
+     - 0.925 to 1.725
+     - 1.420 to 3.046
+     - 1.085 to 1.745
 
-With the method the driver's stage stays early above the limit, down to 0.755 at 25 fF, so the limit stands.
+Arcs beside a pass device
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 An input that feeds a pass device also slows the cell's other arcs from that input, because its driver charges the pass output as well, and the method does not correct them. ``tests/test_paths.py`` times each such arc in the side state that opens the device, at the middle slew, with the same paths and loads up to each output's limit, and times three arcs whose input feeds no pass device for comparison.
 
-.. list-table:: Earliest stage, STA arrival over ngspice, without any method, from ``tests/test_paths.py``
+.. list-table:: Arcs timed at the middle slew without any method
    :header-rows: 1
-   :widths: 34 34 16 16
+   :widths: 40 60
 
    * - arc
      - held input and device beside it
-     - tt
-     - ss
    * - B to D0 of bu_dec2to4_1
      - A low, transmission gate of D1
-     - 0.824
-     - 0.792
    * - B to D2 of bu_dec2to4_1
      - A high, transmission gate of D3
-     - 0.857
-     - 0.838
    * - A to D0 of bu_dec2to4_1
      - B low, DVL device of D2
-     - 0.786
-     - 0.737
    * - B to I1 of bu_dec2to4i_1
      - A low, transmission gate of I0
-     - 0.827
-     - 0.793
    * - B to I3 of bu_dec2to4i_1
      - A high, transmission gate of I2
-     - 0.881
-     - 0.862
    * - A to I3 of bu_dec2to4i_1
      - B high, DVL device of I1
-     - 0.876
-     - 0.854
    * - A to Y of bu_inv_1
      - none
-     - 0.941
-     - 0.920
    * - A to D3 of bu_dec2to4_1
      - B high, none
-     - 0.972
-     - 0.955
    * - A to I0 of bu_dec2to4i_1
      - B low, none
-     - 0.960
-     - 0.948
 
-The arcs without a pass device miss only at the heaviest loads, and only slightly, because a cell's output edge is not the straight ramp of the tables. With B high, I1 hangs on A through its nfet, so after A falls, I1's charge flows back through A into its driver and holds A some 20 mV above VSS while the pfet gated by A pulls I3 up. The rising slew of I3 at 4 fF is then 0.805 of ngspice at tt and 0.792 at ss. In a probe run, the shape of a bu_inv_1 output edge in place of the straight ramp closed only 2 to 4% of that gap, so the characteriser keeps the straight ramp. ``signoff/pending`` lists every arc of this table that misses, with its figure.
+Every arc of this table has figures outside the bounds at both corners, and ``signoff/pending`` lists each with its figures. Beside a pass device the misses are early, at the cell's own stage and at the receiver, apart from a few late receiver delays after B to D2 of bu_dec2to4_1. The arcs without a pass device miss mostly on the own delay of a stage that a cell drives, because a cell's output edge is not the straight ramp of the tables. With B high, I1 hangs on A through its nfet, so after A falls, I1's charge flows back through A into its driver and holds A above VSS while the pfet gated by A pulls I3 up. The rising slew of I3 at 4 fF is then early at both corners, and ``signoff/pending`` gives the figure.
 
 Build flow
 ==========
@@ -962,20 +1050,24 @@ Build flow
      - ``python -m bulvgen verilog``
      - the cell registry, build/lib/tt
      - build/verilog/CELL.v for every cell
+   * - sta
+     - ``python -m bulvgen sta``
+     - the cell registry, build/lib
+     - build/sta/pass_outputs.tcl, the pass outputs and their limits that ``bulvgen_pass_loads`` reads
    * - block
      - ``make block``
      - block/, verilog/, build/lef, build/gds, the kit's technology LEF and layer map
      - build/block/6_final.def, .odb and .gds, or the same under build/block/TOP/ for a user's block
    * - views
      - ``make views``
-     - build/lef, build/lib, build/verilog
-     - lef/, lib/CORNER/ and verilog/, committed
+     - build/lef, build/lib, build/verilog, build/sta
+     - lef/, lib/CORNER/, verilog/ and sta/pass_outputs.tcl, committed
    * - check
      - ``make check``
      - all of the above
      - test results, then build/signoff/bulvgen/report.json
 
-``make`` runs tools, block-netlist, gds, lef, extract, lib, verilog and block for the cells that the sign-off configuration lists. ``make check`` runs the same steps, then the tests and then sign-off. The views step is run by hand, never by CI, and every committed view carries a first line that names its generator.
+``make`` runs tools, block-netlist, gds, lef, extract, lib, verilog, sta and block for the cells that the sign-off configuration lists. ``make check`` runs the same steps, then the tests and then sign-off. The views step is run by hand, never by CI, and every committed view carries a first line that names its generator.
 
 The gds and lef steps build every requested cell and check the tap pitch against each before any file is written. Each cell must also pass five checks of the generator, four of which stand in for gaps of the sign-off tool that ``signoff/pending`` lists.
 
@@ -1128,30 +1220,7 @@ When BLOCK_SITES and BLOCK_ROWS give the core, the step only checks that every c
 Placement
 ---------
 
-The global placer's target density is 0.6. Where the cells and taps need more, OpenROAD raises the target to the least density that it finds feasible and warns (GPL-0302), so no netlist is placed at a higher density than it needs. The run below sized the three test netlists of ``tests/cases`` with each BLOCK_UTILISATION from 0.50 to 0.95 in steps of 0.05, and the dense netlist also at every 0.01 from 0.78 to 0.92. Every run routed with no violation.
-
-.. list-table:: Test netlists sized from a utilisation
-   :header-rows: 1
-   :widths: 28 22 25 25
-
-   * - netlist
-     - cells
-     - runs that took a second core
-     - densest core, and its utilisation
-   * - block_six_decoders.v
-     - 6 decoders
-     - at 0.55
-     - 22 sites by 7 rows, 70.1%
-   * - block_seven_decoders.v
-     - 7 decoders
-     - at 0.50
-     - 22 sites by 8 rows, 71.6%
-   * - block_dense.v
-     - 12 decoders and 48 bu_inv_1
-     - none
-     - 63 sites by 7 rows, 81.6%
-
-From 0.75 up for the decoders alone, and from 0.82 up for the dense netlist, every utilisation gives the densest core, because a denser one would leave no spare place or fill more than 90% of the free sites.
+The global placer's target density is 0.6. Where the cells and taps need more, OpenROAD raises the target to the least density that it finds feasible and warns (GPL-0302), so no netlist is placed at a higher density than it needs. ``tests/test_block.py`` routes the three test netlists of ``tests/cases`` (six decoders, seven decoders, and a dense netlist of 12 decoders and 48 bu_inv_1) at the utilisations that its tests name.
 
 Checking a user's block
 -----------------------
@@ -1254,7 +1323,7 @@ Sign-off
    * - benches
      - dec_levels, compare_cmos and lp12 in ``benches/``, each analysed by ``python3 -m bulvgen.studies BENCH``, see the decoder studies
    * - rebuilt
-     - lef/*.lef, lib/tt/*.lib, lib/ss/*.lib and verilog/*.v against their copies under build/
+     - lef/*.lef, lib/tt/*.lib, lib/ss/*.lib, verilog/*.v and sta/pass_outputs.tcl against their copies under build/
    * - faults
      - stale_lef, built by ``tests/faults/stale_lef.sh``, which shortens pin A in the committed bu_inv_1 LEF of a copy and must fail the rebuilt check. decoder_ab_swap_lvs, the patch ``tests/faults/decoder_ab_swap.patch``, which exchanges A and B in the layout description of bu_dec2to4_1 and must fail the lvs check. decoder_ab_swap_logic, the same patch, which must fail the logic check
 

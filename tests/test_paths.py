@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+import misses
 from bulvgen import conditions, liberty, paths
 from bulvgen.cells import DVL, TRANSMISSION_GATE, Cell, Pass
 from bulvgen.paths import Compared, PassArc, PassPath, PathError, Point, Timing
@@ -12,33 +13,6 @@ from bulvgen.spice import SimulationError
 CORNERS = conditions.corners()
 TT = CORNERS["tt"]
 BUILD_LIB = Path("build/lib")
-
-# (cell, output, corner) where the library's method leaves a stage outside the bounds, with the worst figure
-MISSES = {
-    ("bu_dec2to4_1", "D1", "ss"): "9 of 90 stage arrivals outside; greatest 1.483 at the pass stage (slew 500 ns, load 8 fF, "
-                                  "input rise)",
-    ("bu_dec2to4_1", "D1", "tt"): "9 of 90 stage arrivals outside; least 0.948 at the driver stage (slew 600 ns, load 8 fF, "
-                                  "input fall); greatest 1.486 at the pass stage (slew 5 ns, load 8 fF, input rise)",
-    ("bu_dec2to4_1", "D2", "ss"): "20 of 90 stage arrivals outside; least 0.906 at the receiver stage (slew 500 ns, load "
-                                  "1.94 fF, input fall); greatest 1.457 at the receiver stage (slew 500 ns, load 8 fF, "
-                                  "input rise)",
-    ("bu_dec2to4_1", "D2", "tt"): "15 of 90 stage arrivals outside; least 0.940 at the receiver stage (slew 5 ns, load 2.1 fF, "
-                                  "input fall); greatest 1.372 at the receiver stage (slew 5 ns, load 8 fF, input rise)",
-    ("bu_dec2to4_1", "D3", "tt"): "1 of 90 stage arrivals outside; least 0.949 at the driver stage (slew 600 ns, load 8 fF, "
-                                  "input fall)",
-    ("bu_dec2to4i_1", "I0", "tt"): "1 of 90 stage arrivals outside; least 0.947 at the driver stage (slew 600 ns, load 8 fF, "
-                                   "input fall)",
-    ("bu_dec2to4i_1", "I1", "ss"): "23 of 90 stage arrivals outside; least 0.883 at the receiver stage (slew 500 ns, load "
-                                   "1.94 fF, input rise); greatest 1.328 at the driver stage (slew 500 ns, load 8 fF, "
-                                   "input rise)",
-    ("bu_dec2to4i_1", "I1", "tt"): "12 of 90 stage arrivals outside; least 0.902 at the driver stage (slew 600 ns, load 8 fF, "
-                                   "input fall); greatest 1.350 at the driver stage (slew 5 ns, load 8 fF, input rise)",
-    ("bu_dec2to4i_1", "I2", "ss"): "1 of 90 stage arrivals outside; least 0.949 at the receiver stage (slew 500 ns, load "
-                                   "4 fF, input rise)",
-    ("bu_dec2to4i_1", "I2", "tt"): "1 of 90 stage arrivals outside; least 0.950 at the driver stage (slew 600 ns, load 8 fF, "
-                                   "input fall)",
-}
-
 
 def built(path):
     if not path.is_file():
@@ -142,24 +116,39 @@ def test_missing_liberty_fails(tmp_path):
 
 # pickers and bounds
 
-def compared(driver, passed, received, label="D1"):
-    spice = Timing({"driver": 1.0, "pass": 1.0, "receiver": 1.0})
-    sta = Timing({"driver": driver, "pass": passed, "receiver": received})
-    return Compared(PassPath(arc(label), "bu_inv_1", TT), Point(60, 2e-15, "rise", 0), sta, spice)
+def close(value):
+    return pytest.approx(value, rel=1e-9, abs=0)
+
+
+def compared(arrivals, label="D1", spice=(1.0, 2.0, 3.0), slew=60, load=2e-15, edge="rise", unit=1.0):
+    """A point whose simulated stages each take one unit, timed by STA at the arrivals given in units."""
+    return Compared(PassPath(arc(label), "bu_inv_1", TT), Point(slew, load, edge, 0),
+                    Timing({stage: value * unit for stage, value in zip(paths.STAGES, arrivals)}),
+                    Timing({stage: value * unit for stage, value in zip(paths.STAGES, spice)}))
+
+
+def test_stage_delay_is_counted_from_the_stage_before():
+    item = compared((1.2, 2.0, 3.9))
+    assert [item.ratio(stage, "delay") for stage in paths.STAGES] == close([1.2, 0.8, 1.9])
+    assert [item.ratio(stage) for stage in paths.STAGES] == close([1.2, 1.0, 1.3])
 
 
 def test_least_picks_the_earliest_in_both_orders():
-    early, late = compared(1.0, 0.7, 1.0, "D1"), compared(1.0, 1.0, 0.9, "D3")
+    early, late = compared((1.0, 1.7, 2.7), "D1"), compared((1.0, 2.0, 2.9), "D3")
     for items in ([early, late], [late, early]):
-        ratio, item, stage = paths.least(items)
-        assert (ratio, item, stage) == (pytest.approx(0.7), early, "pass")
+        ratio, item, stage, measure = paths.least(items)
+        assert (ratio, item, stage, measure) == (close(0.7), early, "pass", "delay")
+        ratio, item, stage, measure = paths.least(items, paths.of_measure("arrival"))
+        assert (ratio, item, stage, measure) == (close(0.85), early, "pass", "arrival")
 
 
 def test_greatest_picks_the_latest_in_both_orders():
-    early, late = compared(1.1, 1.0, 1.0, "D1"), compared(1.0, 1.0, 1.25, "D3")
+    early, late = compared((1.1, 2.1, 3.1), "D1"), compared((1.0, 2.0, 3.25), "D3")
     for items in ([early, late], [late, early]):
-        ratio, item, stage = paths.greatest(items)
-        assert (ratio, item, stage) == (pytest.approx(1.25), late, "receiver")
+        ratio, item, stage, measure = paths.greatest(items)
+        assert (ratio, item, stage, measure) == (close(1.25), late, "receiver", "delay")
+        ratio, item, stage, measure = paths.greatest(items, paths.of_measure("arrival"))
+        assert (ratio, item, stage, measure) == (close(1.1), early, "driver", "arrival")
 
 
 def test_pickers_need_a_point():
@@ -168,14 +157,87 @@ def test_pickers_need_a_point():
             picker([])
 
 
-def test_bounds_just_inside_pass():
-    assert paths.outside([compared(1 - paths.OPTIMISM, 1.0, 1 + paths.PESSIMISM)]) == []
+def test_unknown_measure_fails():
+    with pytest.raises(PathError, match="unknown measure"):
+        compared((1.0, 2.0, 3.0)).ratio("pass", "slew")
+
+
+@pytest.mark.parametrize("arrivals", [(0.9501, 1.9501, 2.9501), (1.0, 1.9501, 2.9501), (1.0, 2.0, 3.2999),
+                                      (1.2999, 2.2999, 3.2999)])
+def test_bounds_just_inside_pass(arrivals):
+    assert paths.outside([compared(arrivals)]) == []
 
 
 def test_just_past_either_bound_is_outside():
-    low, high = compared(0.9499, 1.0, 1.0), compared(1.0, 1.0, 1.3001)
-    assert [(stage, round(ratio, 4)) for _, stage, ratio in paths.outside([low, high])] == \
-        [("driver", 0.9499), ("receiver", 1.3001)]
+    low, high = compared((0.9499, 1.9499, 2.9499)), compared((1.0, 2.0, 3.3001))
+    found = [(stage, measure, round(ratio, 4)) for _, stage, measure, ratio in paths.outside([low, high])]
+    assert found == [("driver", "arrival", 0.9499), ("receiver", "delay", 1.3001)]
+    assert [stage for _, stage, _, _ in paths.outside([low, high], measures=("arrival",))] == ["driver"]
+
+
+def test_pass_delay_outside_while_its_arrival_is_within():
+    item = compared((1.0, 1.9, 2.9))
+    assert [(stage, measure) for _, stage, measure, _ in paths.outside([item])] == [("pass", "delay")]
+
+
+# summaries of the matrix
+
+def test_by_edge_takes_the_range_in_both_orders():
+    low, high = compared((1.0, 1.9, 2.9), "D1"), compared((1.0, 2.2, 3.2), "D1")
+    for items in ([low, high], [high, low]):
+        ranges = paths.by_edge(items)
+        key = (paths.cells.TRANSMISSION_GATE, "fall", True, "pass", "delay")
+        assert ranges[key] == (close(0.9), close(1.2))
+        assert ranges[key[:3] + ("receiver", "arrival")] == (close(2.9 / 3), close(3.2 / 3))
+        assert len(ranges) == len(paths.FIGURES)
+
+
+def test_by_cell_keeps_each_measure_apart():
+    item = compared((1.0, 1.9, 3.3))
+    found = paths.by_cell([item])
+    (arrival_low, arrival_high) = found[("bu_dec2to4_1", "tt", "arrival")]
+    (delay_low, delay_high) = found[("bu_dec2to4_1", "tt", "delay")]
+    assert (arrival_low[0], arrival_low[2], arrival_high[0], arrival_high[2]) == \
+        (close(0.95), "pass", close(1.1), "receiver")
+    assert (delay_low[0], delay_low[2], delay_high[0], delay_high[2]) == \
+        (close(0.9), "pass", close(1.4), "receiver")
+
+
+def test_stage_delays_in_both_orders():
+    middle = TT.conditions.slews[len(TT.conditions.slews) // 2]
+    light = compared((1.0, 2.5, 3.5), "D1", slew=middle, load=2e-15, edge="rise")
+    heavy = compared((1.5, 3.5, 4.5), "D1", slew=middle, load=4e-15, edge="fall")
+    elsewhere = compared((1.0, 2.0, 3.0), "D1", slew=TT.conditions.slews[0], load=2e-15)
+    other_load = compared((1.0, 2.0, 3.0), "D1", slew=middle, load=8e-15)
+    expected = [("bu_dec2to4_1 B to D1", "tt", 2e-15, "fall", 1.0, 1.0, 1.0, 1.5),
+                ("bu_dec2to4_1 B to D1", "tt", 4e-15, "rise", 1.0, 1.0, 1.5, 2.0)]
+    for items in ([light, heavy, elsewhere, other_load], [other_load, elsewhere, heavy, light]):
+        assert paths.stage_delays(items, {"tt": (2e-15, 4e-15)}) == expected
+
+
+def test_report_of_a_small_matrix():
+    middle = TT.conditions.slews[len(TT.conditions.slews) // 2]
+    results = {"plain": [compared((1.0, 1.9, 2.9), "D1", slew=middle, load=2e-15, unit=1e-7),
+                         compared((1.0, 2.0, 3.5), "D3", slew=middle, load=4e-15, edge="fall", unit=1e-7)],
+               "behind_twice": [compared((1.0, 2.0, 3.0), "D1", slew=middle, load=2e-15, unit=1e-7)]}
+    lines = paths.report(results, "small matrix").splitlines()
+    assert lines[0] == ("small matrix: STA over ngspice of each stage's arrival and of its own delay, bounds 0.95 "
+                        "to 1.30")
+    for line in [
+        "method plain: 2 points, 2 of 10 figures outside, 0 of them arrivals",
+        "  bu_dec2to4_1 tt delay: least 0.900 at the pass stage delay, slew 60 ns, load 2 fF, input rise; greatest "
+        "1.500 at the receiver stage delay, slew 60 ns, load 4 fF, input fall",
+        "  transmission gate output fall (pass edge), pass stage delay: 0.900 to 0.900",
+        "  delays at the middle slew: bu_dec2to4_1 B to D1 tt, 2 fF, output fall: driver 100 ns, pass 100 ns in "
+        "ngspice; 100 ns and 90 ns in STA",
+        "  outside: bu_dec2to4_1 B to D1 driven by bu_inv_1 at tt, slew 60 ns, load 2 fF, input rise, pass stage "
+        "delay, 0.900",
+        "  outside: bu_dec2to4_1 B to D3 driven by bu_inv_1 at tt, slew 60 ns, load 4 fF, input fall, receiver "
+        "stage delay, 1.500",
+        "method behind_twice: 1 points, 0 of 5 figures outside, 0 of them arrivals",
+    ]:
+        assert line in lines
+    assert sum(line.startswith("  outside:") for line in lines) == 2
 
 
 # reading OpenSTA
@@ -288,45 +350,46 @@ def test_matrix_covers_every_arc_slew_load_edge_and_corner(results):
 
 
 def test_plain_timing_is_optimistic_through_pass_devices(results):
-    ratio, _, _ = paths.least(results["plain"])
+    ratio, _, _, _ = paths.least(results["plain"])
     assert ratio < 1 - paths.OPTIMISM
 
 
-def cases():
+def found(chosen):
+    """The count of figures outside the bounds, and the least and greatest figure with where it was taken."""
+    low, high = paths.least(chosen), paths.greatest(chosen)
+    return (len(paths.outside(chosen)), (low[0], f"{low[2]} stage {low[3]}"), (high[0], f"{high[2]} stage {high[3]}"))
+
+
+def listed(table, key):
+    marks = [pytest.mark.xfail(strict=True, reason=table[key].reason())] if key in table else []
+    return pytest.param(key, marks=marks, id="-".join(key))
+
+
+def matrix_cases():
     for item in paths.pass_arcs():
         for corner in CORNERS:
-            key = (item.cell, item.output, corner)
-            marks = [pytest.mark.xfail(strict=True, reason=MISSES[key])] if key in MISSES else []
-            yield pytest.param(key, marks=marks, id="-".join(key))
+            yield listed(misses.MATRIX, (item.cell, item.output, corner))
 
 
-@pytest.mark.parametrize("key", cases())
-def test_method_keeps_every_stage_within_bounds(results, key):
-    cell, output, corner = key
+def of_path(results, key):
     chosen = [item for item in results[paths.METHOD]
               if (item.path.arc.cell, item.path.arc.output, item.path.corner.name) == key]
     assert chosen
-    assert [f"{item.label}, {stage} stage, {ratio:.3f}" for item, stage, ratio in paths.outside(chosen)] == []
+    return chosen
+
+
+@pytest.mark.parametrize("key", matrix_cases())
+def test_method_keeps_every_stage_within_bounds(results, key):
+    assert [f"{item.label}, {stage} stage {measure}, {ratio:.3f}"
+            for item, stage, measure, ratio in paths.outside(of_path(results, key))] == []
+
+
+@pytest.mark.parametrize("key", list(misses.MATRIX))
+def test_listed_path_miss_keeps_its_figures(results, key):
+    assert misses.pinned(misses.MATRIX[key], *found(of_path(results, key))) == []
 
 
 # arcs beside a pass device
-
-# (cell, input, output, corner) of every arc beside a pass device, with its worst stage without any method
-BESIDE = {
-    ("bu_dec2to4_1", "B", "D0", "tt"): "least 0.824 at the receiver stage (8 fF, input fall)",
-    ("bu_dec2to4_1", "B", "D0", "ss"): "least 0.792 at the receiver stage (8 fF, input fall)",
-    ("bu_dec2to4_1", "B", "D2", "tt"): "least 0.857 at the pass stage (8 fF, input fall)",
-    ("bu_dec2to4_1", "B", "D2", "ss"): "least 0.838 at the pass stage (8 fF, input fall)",
-    ("bu_dec2to4_1", "A", "D0", "tt"): "least 0.786 at the receiver stage (8 fF, input fall)",
-    ("bu_dec2to4_1", "A", "D0", "ss"): "least 0.737 at the receiver stage (8 fF, input fall)",
-    ("bu_dec2to4i_1", "B", "I1", "tt"): "least 0.827 at the receiver stage (8 fF, input fall)",
-    ("bu_dec2to4i_1", "B", "I1", "ss"): "least 0.793 at the receiver stage (8 fF, input fall)",
-    ("bu_dec2to4i_1", "B", "I3", "tt"): "least 0.881 at the receiver stage (4 fF, input rise)",
-    ("bu_dec2to4i_1", "B", "I3", "ss"): "least 0.862 at the receiver stage (4 fF, input rise)",
-    ("bu_dec2to4i_1", "A", "I3", "tt"): "least 0.876 at the receiver stage (8 fF, input rise)",
-    ("bu_dec2to4i_1", "A", "I3", "ss"): "least 0.854 at the receiver stage (4 fF, input rise)",
-}
-
 
 @pytest.fixture(scope="module")
 def beside(tmp_path_factory):
@@ -337,8 +400,15 @@ def beside(tmp_path_factory):
 def beside_cases():
     for item in paths.beside_arcs():
         for corner in CORNERS:
-            key = (item.cell, item.pin, item.output, corner)
-            yield pytest.param(key, marks=[pytest.mark.xfail(strict=True, reason=BESIDE[key])], id="-".join(key))
+            yield listed(misses.BESIDE, (item.cell, item.pin, item.output, corner))
+
+
+def of_arc(compared, key):
+    """The points of one arc at one corner, by (cell, input, output, corner)."""
+    chosen = [item for item in compared
+              if (item.path.arc.cell, item.path.arc.pin, item.path.arc.output, item.path.corner.name) == key]
+    assert chosen
+    return chosen
 
 
 def test_arcs_beside_run_every_load_and_edge_at_the_middle_slew(beside):
@@ -355,30 +425,41 @@ def test_arcs_beside_run_every_load_and_edge_at_the_middle_slew(beside):
 
 @pytest.mark.parametrize("key", beside_cases())
 def test_arc_beside_a_pass_device_keeps_every_stage_within_bounds(beside, key):
-    chosen = [item for item in beside
-              if (item.path.arc.cell, item.path.arc.pin, item.path.arc.output, item.path.corner.name) == key]
-    assert chosen
-    assert [f"{item.label}, {stage} stage, {ratio:.3f}" for item, stage, ratio in paths.outside(chosen)] == []
+    assert [f"{item.label}, {stage} stage {measure}, {ratio:.3f}"
+            for item, stage, measure, ratio in paths.outside(of_arc(beside, key))] == []
 
 
-@pytest.mark.parametrize("corner", [pytest.param("tt", marks=pytest.mark.xfail(strict=True, reason="0.805")),
-                                    pytest.param("ss", marks=pytest.mark.xfail(strict=True, reason="0.792"))])
-def test_rising_slew_of_i3_beside_the_dvl_of_i1(beside, corner):
+@pytest.mark.parametrize("key", list(misses.BESIDE))
+def test_listed_miss_beside_a_pass_device_keeps_its_figures(beside, key):
+    assert misses.pinned(misses.BESIDE[key], *found(of_arc(beside, key))) == []
+
+
+def rising_slew_of_i3(beside, corner):
     """I3 rises after A falls, while I1 returns its charge through A into A's driver."""
     item = next(item for item in beside
                 if (item.path.arc.pin, item.path.arc.output, item.path.corner.name) == ("A", "I3", corner)
-                and item.point.load == pytest.approx(4e-15) and item.point.edge == "rise")
-    assert item.sta.slew["pass"] / item.spice.slew["pass"] >= 1 - paths.OPTIMISM
+                and item.point.load == pytest.approx(4e-15, abs=1e-18) and item.point.edge == "rise")
+    ratio = item.sta.slew["pass"] / item.spice.slew["pass"]
+    return int(paths.beyond(ratio)), (ratio, "pass stage slew"), (ratio, "pass stage slew")
+
+
+@pytest.mark.parametrize("corner", [listed(misses.SLEW, (corner,)) for corner in CORNERS])
+def test_rising_slew_of_i3_beside_the_dvl_of_i1(beside, corner):
+    count, _, _ = rising_slew_of_i3(beside, corner[0])
+    assert count == 0
+
+
+@pytest.mark.parametrize("key", list(misses.SLEW))
+def test_listed_slew_miss_keeps_its_figure(beside, key):
+    assert misses.pinned(misses.SLEW[key], *rising_slew_of_i3(beside, key[0])) == []
 
 
 # arcs whose input feeds no pass device, at the middle slew, for comparison
-REFERENCE = {
-    PassArc("bu_inv_1", "A", "Y", "no pass device", (), (), True): {
-        "tt": "least 0.941 at the receiver stage with 25 fF", "ss": "least 0.920 at the receiver stage with 25 fF"},
-    PassArc("bu_dec2to4_1", "A", "D3", "no pass device", (), (("B", 1),)): {},
-    PassArc("bu_dec2to4i_1", "A", "I0", "no pass device", (), (("B", 0),)): {
-        "ss": "least 0.948 at the receiver stage with 8 fF"},
-}
+REFERENCE = (
+    PassArc("bu_inv_1", "A", "Y", "no pass device", (), (), True),
+    PassArc("bu_dec2to4_1", "A", "D3", "no pass device", (), (("B", 1),)),
+    PassArc("bu_dec2to4i_1", "A", "I0", "no pass device", (), (("B", 0),)),
+)
 
 
 @pytest.fixture(scope="module")
@@ -388,18 +469,20 @@ def reference(tmp_path_factory):
 
 
 def reference_cases():
-    for arc, misses in REFERENCE.items():
+    for arc in REFERENCE:
         for corner in CORNERS:
-            marks = [pytest.mark.xfail(strict=True, reason=misses[corner])] if corner in misses else []
-            yield pytest.param((arc, corner), marks=marks, id=f"{arc.cell}-{arc.pin}-{arc.output}-{corner}")
+            yield listed(misses.REFERENCE, (arc.cell, arc.pin, arc.output, corner))
 
 
-@pytest.mark.parametrize("case", reference_cases())
-def test_arc_without_a_pass_device_keeps_every_stage_within_bounds(reference, case):
-    arc, corner = case
-    chosen = [item for item in reference if item.path.arc == arc and item.path.corner.name == corner]
-    assert chosen
-    assert [f"{item.label}, {stage} stage, {ratio:.3f}" for item, stage, ratio in paths.outside(chosen)] == []
+@pytest.mark.parametrize("key", reference_cases())
+def test_arc_without_a_pass_device_keeps_every_stage_within_bounds(reference, key):
+    assert [f"{item.label}, {stage} stage {measure}, {ratio:.3f}"
+            for item, stage, measure, ratio in paths.outside(of_arc(reference, key))] == []
+
+
+@pytest.mark.parametrize("key", list(misses.REFERENCE))
+def test_listed_miss_without_a_pass_device_keeps_its_figures(reference, key):
+    assert misses.pinned(misses.REFERENCE[key], *found(of_arc(reference, key))) == []
 
 
 # one figure against a second simulation
@@ -482,25 +565,3 @@ def test_no_delay_calculator_loads_the_driver_with_receiver_capacitance(tmp_path
         text = paths.power.run_sta(script, tmp_path / folder, "path")
         arrivals.append(paths.read_sta(path, text, 1, folder)[0].arrival["driver"])
     assert arrivals[1] == arrivals[0]
-
-
-def test_load_on_the_net_adds_to_extracted_parasitics(tmp_path):
-    """The method's set_load still counts once a block's parasitics are read."""
-    path = PassPath(arc(), "bu_inv_1", TT)
-    netlist = tmp_path / "path.v"
-    netlist.write_text(paths.power.verilog(path.design()))
-    point = Point(60, 4e-15, "fall", 2e-15)
-    spef = (Path(__file__).parent / "cases" / "pass_path.spef").resolve()
-
-    def parasitics(path, point, libraries):
-        return [f"read_spef {spef}"]
-
-    def parasitics_and_method(path, point, libraries):
-        return parasitics(path, point, libraries) + paths.behind_twice(path, point, libraries)
-
-    arrivals = []
-    for name, method in (("plain", parasitics), ("method", parasitics_and_method)):
-        script = paths.sta_script(path, libraries(), netlist, [point], method)
-        text = paths.power.run_sta(script, tmp_path / name, "path")
-        arrivals.append(paths.read_sta(path, text, 1, name)[0].arrival["pass"])
-    assert arrivals[1] > arrivals[0] * 1.1

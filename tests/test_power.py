@@ -1,73 +1,20 @@
-from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
-from bulvgen import conditions, power, spice
+import misses
+from bulvgen import power
+from bulvgen.__main__ import main
 from bulvgen.errors import InputError
-from bulvgen.power import Design, Instance, PowerError, Run
+from bulvgen.power import CORNER, DESIGN, INSTANCES, LOADS, OUTPUTS, PERIOD, Design, Instance, PowerError, Run
 
 CASES = Path(__file__).parent / "cases"
-CORNER = "tt"
-CELLS = ("bu_inv_1", "bu_dec2to4_1")
-INSTANCES = ["a_driver", "b_driver", "decoder"]
-
-# a library cell drives each input of the decoder
-DESIGN = Design("power_decoder", ("in_a", "in_b"), ("d0", "d1", "d2", "d3"), (
-    Instance("a_driver", "bu_inv_1", {"A": "in_a", "Y": "a"}),
-    Instance("b_driver", "bu_inv_1", {"A": "in_b", "Y": "b"}),
-    Instance("decoder", "bu_dec2to4_1", {"A": "a", "B": "b", "D0": "d0", "D1": "d1", "D2": "d2", "D3": "d3"}),
-))
-OUTPUTS = ["decoder/D0", "decoder/D1", "decoder/D2", "decoder/D3"]
-
-# in_b rises and falls once a period, with A held low by in_a
-PERIOD = 8e-6
-SLEW = 60e-9
-
-# the second load only shows which supply charges each output
-LOADS = (4e-15, 10e-15)
-
-
-def stimulus():
-    return power.Stimulus(conditions.corners()[CORNER], PERIOD, SLEW, LOADS[0], {"in_a": 1}, "in_b")
-
-
-def built(path):
-    if not path.is_file():
-        pytest.fail(f"{path} is missing: run make before the tests")
-    return path
-
-
-@dataclass
-class Bench:
-    report: str
-    simulation: power.Simulation
+stimulus = power.bench_stimulus
 
 
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
-    libraries = [built(Path("build/lib") / CORNER / f"{cell}.lib") for cell in CELLS]
-    netlists = {cell: built(Path("build/extracted") / f"{cell}.spice") for cell in CELLS}
-    folder = tmp_path_factory.mktemp("power")
-    netlist = folder / f"{DESIGN.top}.v"
-    netlist.write_text(power.verilog(DESIGN))
-    report = power.run_sta(power.sta_script(libraries, netlist, DESIGN, stimulus()), folder / "sta")
-    floor = conditions.floor(conditions.options())
-    deck = power.deck(DESIGN, netlists, stimulus(), spice.header(CORNER, gmin=floor), LOADS)
-    output = power.simulate(deck, folder / "spice")
-    return Bench(report, power.read_simulation(output, DESIGN, stimulus(), LOADS, str(folder / "spice")))
-
-
-def outputs_charged(simulation, instance):
-    light, heavy = simulation.runs
-    return power.charged(simulation.charge(light, instance), simulation.charge(heavy, instance),
-                         heavy.load - light.load, stimulus().vdd)
-
-
-def decoder_internal(simulation):
-    run = simulation.runs[0]
-    return power.internal_energy(simulation.energy(run, "decoder"), simulation.leakage_energy("decoder", PERIOD),
-                                 outputs_charged(simulation, "decoder"), run.load, stimulus().vdd)
+    return power.run_bench(tmp_path_factory.mktemp("power"))
 
 
 # what OpenSTA was given
@@ -105,38 +52,52 @@ def test_every_period_settled(bench):
 
 def test_each_supply_charges_the_outputs_it_drives(bench):
     # D0 rises from AN, which the decoder's VDDL holds up, and D1 rises through the transmission gate from B
-    counts = {name: outputs_charged(bench.simulation, name) for name in INSTANCES}
+    counts = {name: power.outputs_charged(bench.simulation, name) for name in INSTANCES}
     assert counts == {"a_driver": 0, "b_driver": 1, "decoder": 1}
 
 
 # the Liberty against the simulation
 
 def test_decoder_internal_energy(bench):
-    # the simulated figure leaves out the decoder's leakage and C V2 of D0, which its own supplies charge, as OpenSTA
-    # counts those as leakage and switching power, and D1 takes its charge from B's driver, not from the decoder
-    _, rows = power.read_report(bench.report, INSTANCES)
-    power.ratio(rows["decoder"].internal * PERIOD, decoder_internal(bench.simulation), "decoder internal energy")
+    # power.decoder_internal_figure says what each side counts
+    figure = power.decoder_internal_figure(bench)
+    power.ratio(figure.opensta, figure.ngspice, figure.what)
 
 
 def test_design_energy(bench):
-    # neither side counts the ideal sources of in_a and in_b, since OpenSTA has no instance to charge their nets to
-    # and the simulation adds the cells' supplies alone.  The Liberty's leakage of a cell includes what flows into
-    # its inputs, which the simulation finds in B's driver for the decoder and leaves with in_a's source for the
-    # first driver, where it is below a thousandth of a pW.
-    whole, _ = power.read_report(bench.report, INSTANCES)
-    run = bench.simulation.runs[0]
-    simulated = sum(bench.simulation.energy(run, name) for name in INSTANCES)
-    power.ratio(whole.total * PERIOD, simulated, "design energy")
+    # power.design_figure says what each side counts
+    figure = power.design_figure(bench)
+    power.ratio(figure.opensta, figure.ngspice, figure.what)
 
 
-@pytest.mark.xfail(strict=True, raises=PowerError,
-                   reason="OpenSTA charges the switching power of D1 to the decoder, while B's driver pays for it "
-                          "through the transmission gate, so the decoder's own energy differs though the design's "
-                          "agrees")
+@pytest.mark.xfail(strict=True, raises=PowerError, reason=misses.POWER[("decoder_energy",)].reason())
 def test_decoder_energy(bench):
-    _, rows = power.read_report(bench.report, INSTANCES)
-    run = bench.simulation.runs[0]
-    power.ratio(rows["decoder"].total * PERIOD, bench.simulation.energy(run, "decoder"), "decoder energy")
+    figure = power.decoder_figure(bench)
+    power.ratio(figure.opensta, figure.ngspice, figure.what)
+
+
+def test_listed_energy_miss_keeps_its_figure(bench):
+    share = power.decoder_figure(bench).share()
+    found = (share, "decoder's own total energy")
+    assert misses.pinned(misses.POWER[("decoder_energy",)], int(abs(share - 1) > power.LIMIT), found, found) == []
+
+
+# the step that prints the figures
+
+def test_power_step_prints_a_row_for_each_figure(tmp_path, capsys):
+    for folder in ("lib", "extracted"):
+        (tmp_path / folder).symlink_to(Path("build", folder).resolve())
+    assert main(["power", "--out", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].split() == ["figure", "OpenSTA", "(fJ)", "ngspice", "(fJ)", "ratio"]
+    assert [line.rsplit(None, 3)[0] for line in lines[1:]] == ["decoder internal", "whole design", "decoder own total"]
+
+
+def test_power_step_without_liberty_fails(tmp_path, capsys):
+    assert main(["power", "--out", str(tmp_path)]) == 2
+    library = tmp_path / "lib" / CORNER / "bu_inv_1.lib"
+    assert capsys.readouterr().err == f"bulvgen: {library}: no Liberty for bu_inv_1; run make first\n"
+    assert not (tmp_path / "power").exists()
 
 
 # reading OpenSTA reports
@@ -233,7 +194,7 @@ def test_unconnected_port():
     pins = {pin: net for pin, net in decoder.pins.items() if pin != "D3"}
     instances = DESIGN.instances[:2] + (Instance("decoder", decoder.master, pins),)
     design = Design(DESIGN.top, DESIGN.inputs, DESIGN.outputs, instances)
-    netlists = {cell: built(Path("build/extracted") / f"{cell}.spice") for cell in CELLS}
+    netlists = power.netlists_of("build/extracted")
     with pytest.raises(PowerError, match="port D3 of bu_dec2to4_1 is not connected"):
         power.circuit(design, netlists, stimulus())
 

@@ -6,15 +6,17 @@ bulvgen generates a SKY130 standard-cell library for near-threshold logic on a 0
 
 | command | what it does |
 |---|---|
-| `make` | builds the library under build/: the GDS of every cell, the LEF abstracts, the extracted netlists, the Liberty and Verilog views and the routed block |
+| `make` | builds the library under build/: the GDS of every cell, the LEF abstracts, the extracted netlists, the Liberty and Verilog views, the table of pass outputs and the routed block |
 | `make lib` | characterises the logic cells at every corner of the specification into build/lib/CORNER/, one ngspice job per cell and corner on every core |
 | `make verilog` | writes the Verilog model of every cell into build/verilog/ |
 | `make block` | places and routes the block of block/ with OpenROAD and merges the cells' GDS into it, in build/block. `make block BLOCK_NETLIST=my.v BLOCK_TOP=my_top BLOCK_UTILISATION=0.5` routes a user's netlist instead, in build/block/my_top |
 | `make check` | builds the library, runs the tests and then runs sign-off with `signoff run signoff/bulvgen.toml` |
-| `make views` | copies the built views into the committed folders lef/, lib/ and verilog/ |
+| `make views` | copies the built views into the committed folders lef/, lib/, verilog/ and sta/ |
 | `make devices` | runs the device current bench at tt and ss and prints the table that the library reference quotes |
 | `make inverter-sizing` | draws, extracts and simulates the inverter sizing candidates at tt and ss and prints their figures and the choice |
+| `make sta` | writes build/sta/pass_outputs.tcl, the pass outputs and their limits that the library's OpenSTA command `bulvgen_pass_loads` reads |
 | `make paths` | times a path through every pass device of the decoders in OpenSTA and in ngspice of the extracted cells at tt and ss, with and without the library's method, and writes build/paths/report.txt |
+| `make power` | compares the energy per period of a bu_dec2to4_1 driven by two bu_inv_1 in OpenSTA and in ngspice of the extracted cells at tt, in build/power, and prints the decoder's internal energy, the whole design's energy and the decoder's own total, each with its ratio |
 | `make studies` | runs the decoder benches dec_levels, compare_cmos and lp12 through `signoff sim` at tt and ss and prints their figures |
 
 Both `make` and `make check` set up their own Python environment in .venv from pyproject.toml. CI runs `make check` and never runs `make views`, so the committed views are compared with freshly built ones and are never overwritten by them. After a change that alters a view, run `make views` and commit the result.
@@ -33,7 +35,7 @@ The library is signed off only when the last line of the sign-off run reads SIGN
 | KLayout | the kit's DRC deck, and merging the cells' GDS into the routed block |
 | Yosys | reading the block's netlist |
 | OpenROAD | placing and routing the block |
-| OpenSTA (`sta`) | the tests that read the Liberty as a power tool does |
+| OpenSTA (`sta`) | the tests that read the Liberty as a power tool does, and the library's command for pass outputs |
 | ngspice | every simulation |
 | `signoff` | the project's sign-off tool, which comes with the machine |
 
@@ -47,6 +49,7 @@ The library is signed off only when the last line of the sign-off run reads SIGN
 | cells/ | the hand-written schematic of each cell |
 | lef/ | the committed LEF views |
 | lib/ | the committed Liberty, a file for each logic cell in lib/tt/ and lib/ss/ |
+| sta/ | the OpenSTA command `bulvgen_pass_loads`, which applies the library's method for pass outputs, and the committed table of pass outputs that it reads |
 | verilog/ | the committed Verilog models |
 | block/ | the block's netlist, its OpenROAD script and the KLayout script that merges its GDS |
 | benches/ | SPICE decks and the scripts that run them: the decoder benches that sign-off runs, the device currents, the inverter sizing study, and the device-level decks of the second review's cases in benches/review |
