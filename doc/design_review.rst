@@ -301,3 +301,8 @@ Findings of the reviews of the built library
      - medium
      - Tests on made-up points, and a second simulation of the driver stage of A of bu_dec2to4_1, whose rise and fall capacitances differ by about 1 fF. It measures A's charge over each edge in a deck of its own and times bu_inv_1 into a capacitor of that size.
      - ``test_by_edge_takes_the_range_in_both_orders``, ``test_by_cell_keeps_each_measure_apart``, ``test_stage_delays_in_both_orders`` and ``test_report_of_a_small_matrix`` in ``tests/test_paths.py``, and ``tests/test_driver_stage.py``, whose swap test finds a Liberty with the two figures of A exchanged off by more than 4% at every edge and corner.
+   * - 25
+     - The reference and ``signoff/pending`` said OpenSTA's whole-design energy agrees with ngspice. It does with A low and B toggling, and falls over 5% short where the other input is high.
+     - low
+     - Both name the stimulus and the shortfall.
+     - No test.

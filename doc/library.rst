@@ -596,7 +596,7 @@ The characterisation is the longest step of the build. Each decoder job simulate
 Energy in a power tool
 ----------------------
 
-``tests/test_power.py`` reads the Liberty as a power tool does. OpenSTA's ``report_power`` times one bu_dec2to4_1 whose inputs are driven by two bu_inv_1, with a 60 ns slew at the drivers' inputs, 4 fF on every output, A held low and B rising and falling once in each 8 us period. ngspice simulates the same circuit on the extracted cells with every cell on supplies of its own. The decoder's internal energy in the simulation is what its supplies deliver over the period, less its leakage and less C·V² for D0, which its VDDL charges. D1 takes its charge from B's driver through the transmission gate, which a second run with 10 fF loads shows. The test requires both the decoder's internal energy and the design's whole energy to agree within 5%.
+``tests/test_power.py`` reads the Liberty as a power tool does. OpenSTA's ``report_power`` times one bu_dec2to4_1 whose inputs are driven by two bu_inv_1, with a 60 ns slew at the drivers' inputs, 4 fF on every output, A held low and B rising and falling once in each 8 us period. ngspice simulates the same circuit on the extracted cells with every cell on supplies of its own. The decoder's internal energy in the simulation is what its supplies deliver over the period, less its leakage and less C·V² for D0, which its VDDL charges. D1 takes its charge from B's driver through the transmission gate, which a second run with 10 fF loads shows. The test requires both the decoder's internal energy and the design's whole energy to agree within 5%. Where A toggles while B is high, or B toggles while A is high, OpenSTA's whole-design energy falls more than 5% below ngspice, because the energy that the decoder draws from its drivers' supplies through its input pins is held in no Liberty group.
 
 .. list-table:: Energy per period, OpenSTA against ngspice, from ``make power`` on the committed Liberty
    :header-rows: 1
@@ -619,7 +619,7 @@ Energy in a power tool
      - 1.451
      - 1.7034
 
-Neither side counts the ideal sources on the drivers' inputs. OpenSTA charges the switching energy of D1 to the decoder, although B's driver pays for it, so the decoder's own total differs by a factor of 1.7 while the design's total agrees. That comparison is a listed miss in ``signoff/pending``. When every output group held the whole edge, OpenSTA read 0.883 fJ of internal energy for the decoder, 2.03 times the simulation.
+Neither side counts the ideal sources on the drivers' inputs. OpenSTA charges the switching energy of D1 to the decoder, although B's driver pays for it, so the decoder's own total differs by a factor of 1.7 while the design's total agrees for this stimulus. That comparison is a listed miss in ``signoff/pending``. When every output group held the whole edge, OpenSTA read 0.883 fJ of internal energy for the decoder, 2.03 times the simulation.
 
 Sign-off's arcs check passes every energy item of the three cells. It passed all but two of the groups that held the whole edge as well, among them D1 from A of bu_dec2to4_1 at 1.511 fJ where the group now holds 0.7553 fJ, so it does not judge the share, and ``signoff/pending`` lists that with this test standing in. On the edge of B with A low, sign-off still removes C·V² for both outputs where the cell's supplies charge only D0, and reads 0.3251 fJ for the edge where the characteriser finds 0.45 fJ, and the item passes. ``signoff/pending`` lists that as a shortcoming of the tool, with ``test_transmission_gate_load_is_paid_by_the_input`` standing in, which requires the decoder's supplies to charge D0 alone and B to charge D1 on that edge.
 
